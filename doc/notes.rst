@@ -1,0 +1,94 @@
+Design notes
+============
+
+Each entry is a failure met during design, with its cause and fix. Figures are from
+``signoff sim`` runs on the schematic.
+
+Core stack at the slow corner
+-----------------------------
+
+The first sizing step was an operating point of the core at ss, 1.14 V, -20 C
+(``op`` bench, then with a 2 mA tail). The stack closed with the tail 49 mV above its
+saturation voltage and the nmos pair 95 mV above its own, with the tank's common
+mode at 0.50 V and the common source at 0.22 V. No change was needed at DC.
+
+Varactor span under swing
+-------------------------
+
+With 120 um2 of varactor a side and 3 pF coupling, the tank tuned by 87 fF
+differential from vtune 0.2 to 1.0 V, against 224 fF needed for 130 MHz near
+2.14 GHz. The cause is the swing on the varactor gate, which averages the C-V curve
+over about 0.8 V. The varactor is now 300 um2 a side (W 600 um, L 0.5 um) with
+6.9 pF coupling.
+
+Fold-back at the top of vtune
+-----------------------------
+
+With a 2 mA tail the slow corner's frequency fell from vtune 0.6 V to 1.0 V by about
+20 MHz. The gate swing (about 0.39 V) then reached the onset of inversion, about
+-0.3 V gate to well at that corner. The tail was lowered to 1.5 mA (mirror 1:30),
+which keeps the swing between 0.64 V and 0.9 V peak and the curve monotonic.
+
+Varactor halves
+---------------
+
+The C-V transition of the p+ gate over the n-well lies near a gate-to-well voltage
+of 0.6 to 1.0 V, so with the gate at vdd most of the tuning falls in the lower half
+of vtune. In the first ``dev`` runs at the slow corner the upper half gave only
+8 MHz. With the final load of buffer and LO drivers it gives 60 to 150 MHz and the
+lower half 92 to 187 MHz (``tank`` bench, slow). The target word was set to 165 from
+these halves.
+
+Tail saturation while oscillating
+---------------------------------
+
+The tail's least drain-source voltage fell 35 mV (tt) and 69 mV (slow) below its
+saturation voltage. Near the bottom of the swing a tank node drops below the common
+source, the pair device there conducts in reverse and pulls the common source down
+at twice the carrier. Raising the pair's gate bias by 70 mV moved the mean but not
+the dips. A 2 pF cap_cmim on the common source holds it, and the margin is now 61 mV
+at the slow corner and 103 mV at tt.
+
+Loop gain at ss, 1.14 V, 85 C
+-----------------------------
+
+The loop gain was 2.60 in band 7 at vtune 0.2 V, against 2.5. The nmos pair was
+widened from 48 to 64 um with 0.6 pF coupling, and the pmos pair from 120 to 150 um,
+which gives 2.88. The fixed capacitor was made smaller to keep the top band.
+
+LO driver at the slow corner
+----------------------------
+
+The first LO driver gave 0.46 V of swing at the slow corner, since its first
+inverter (2/4 um, biased at 0.57 V) had a gain near 1 at 2.14 GHz. This also left the
+divider miscounting. The first stage is now 6/12 um with 150 fF coupling and 700 ohm
+buffer loads. The output inverter's pmos was made 2.5 times its nmos to centre the
+duty cycle (49.8 to 50.9 %).
+
+Buffer tail at the slow corner
+------------------------------
+
+With its inputs biased at 0.75 vdd the buffer's tail was 42 mV above its saturation
+voltage at the slow corner. The bias is now 0.8 vdd, which gives 90 mV.
+
+Hold switch
+-----------
+
+A 40/80 um hold switch left 21.7 mV of error 150 ns after hold at the slow corner,
+since both devices sit near threshold at mid-rail. At 120/240 um it settles within
+5 mV in 83 ns.
+
+Divider operating point
+-----------------------
+
+While disabled, the divider's gated supply floated and the operating point needed
+source stepping at the slow corner. A pull-down on that supply while div_en is low
+fixed it.
+
+Bench traps
+-----------
+
+The tank bench first drove vtune through 100 ohm, and vtune had not settled
+(0.217 V for 0.2 V) within its window because of the varactor wells' capacitance. The
+bench's loop filter output is now 20 ohm. ngspice refuses ``td`` on a current PWL,
+so the start-up noise writes its delay into each time point.

@@ -1,0 +1,74 @@
+"""Figures of the calibrate bench: function, spare, calibration time and power."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hyalo.measure import MeasurementError, crossings, frequency, print_figure, read_wrdata
+
+CARRIER_MHZ = 2140.0
+HOLD_END = 1.45e-6
+LOW_WINDOW = (1.49e-6, 1.518e-6)
+HIGH_WINDOW = (1.56e-6, 1.588e-6)
+COLUMNS = ["v(lo_p)", "v(done)", "v(en)", "v(vtune)", "v(band0)", "v(band1)", "v(band2)", "i(vdd)"]
+
+
+def first_rise(time, signal, level, what):
+    edges = crossings(time, signal, level, "rising")
+    if not len(edges):
+        raise MeasurementError(f"{what} never rises")
+    return edges[0]
+
+
+def tuned_frequency(data, window, tune):
+    time = data["time"]
+    inside = (time >= window[0]) & (time <= window[1])
+    measured = data["v(vtune)"][inside].mean()
+    if abs(measured - tune) > 0.01:
+        raise MeasurementError(f"vtune is {measured:.3f} V, not {tune} V, in its window")
+    return frequency(time, data["v(lo_p)"], *window, level=data["vdd"] / 2) / 1e6
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = read_wrdata(folder / "calibrate.txt", COLUMNS)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    data["vdd"] = vdd
+    time = data["time"]
+
+    enabled = first_rise(time, data["v(en)"], vdd / 2, "en")
+    done = first_rise(time, data["v(done)"], vdd / 2, "done")
+    print_figure("cal_time_us", (done - enabled) * 1e6)
+    if done + 30e-9 > HOLD_END:
+        raise MeasurementError(f"done at {done * 1e6:.3f} us leaves no window before the charge pump returns")
+
+    after = np.searchsorted(time, done + 10e-9)
+    band = sum(int(data[f"v(band{bit})"][after] > vdd / 2) << bit for bit in range(3))
+    print(f"band {band} chosen")
+    print_figure("band", band)
+
+    window = (done + 20e-9, HOLD_END)
+    inside = (time >= window[0]) & (time <= window[1])
+    calibrated = frequency(time, data["v(lo_p)"], *window, level=vdd / 2) / 1e6
+    print_figure("f_cal_mhz", calibrated)
+    print_figure("vtune_cal_v", data["v(vtune)"][inside].mean())
+    print_figure("power_mw", -np.trapezoid(data["i(vdd)"][inside], time[inside]) / (window[1] - window[0]) * vdd * 1e3)
+    lo = data["v(lo_p)"][inside]
+    print_figure("lo_swing_v", lo.max() - lo.min())
+
+    low = tuned_frequency(data, LOW_WINDOW, 0.2)
+    high = tuned_frequency(data, HIGH_WINDOW, 1.0)
+    print_figure("f_low_mhz", low)
+    print_figure("f_high_mhz", high)
+    print_figure("spare_low_mhz", CARRIER_MHZ - low)
+    print_figure("spare_high_mhz", high - CARRIER_MHZ)
+    working = low < CARRIER_MHZ < high and lo.max() - lo.min() > 0.9 * vdd
+    print_figure("lo_ok", int(working))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"calibrate: {error}")

@@ -1,0 +1,83 @@
+"""Figures of the tank bench: coverage, overlap, swing and tail margins."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hyalo.measure import MeasurementError, amplitude, frequency, print_figure, read_wrdata, worst
+
+START = 20e-9
+SEGMENT = 12e-9
+SETTLE = 7e-9
+TUNES = (0.2, 0.6, 1.0)
+BANDS = range(8)
+COLUMNS = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.xcore.common)", "v(xdut.tail_source)", "v(vtune)", "v(lo_p)"]
+
+
+def operating_point(log):
+    values = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(tail_vdsat_op|tail_vds_op)\s*=\s*(\S+)\s*", line)
+        if match:
+            values[match[1]] = float(match[2])
+    if len(values) != 2:
+        raise MeasurementError("run.log lacks the tail's operating point")
+    return values
+
+
+def segments(data):
+    time = data["time"]
+    differential = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
+    drain_source = data["v(xdut.xcore.common)"] - data["v(xdut.tail_source)"]
+    results = {}
+    for index, (band, tune) in enumerate((band, tune) for band in BANDS for tune in TUNES):
+        start = START + index * SEGMENT + SETTLE
+        stop = START + (index + 1) * SEGMENT - 0.2e-9
+        window = (time >= start) & (time <= stop)
+        measured_tune = data["v(vtune)"][window].mean()
+        if abs(measured_tune - tune) > 0.01:
+            raise MeasurementError(f"band {band}: vtune is {measured_tune:.3f} V, not {tune} V, in its window")
+        results[band, tune] = {
+            "frequency": frequency(time, differential, start, stop),
+            "swing": amplitude(time, differential, start, stop),
+            "vds_min": drain_source[window].min(),
+        }
+    return results
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = read_wrdata(folder / "tank.txt", COLUMNS)
+    operating = operating_point((folder / "run.log").read_text())
+    results = segments(data)
+
+    megahertz = {key: value["frequency"] / 1e6 for key, value in results.items()}
+    for band in BANDS:
+        print(f"band {band}: " + ", ".join(f"{megahertz[band, tune]:.1f} MHz at {tune} V" for tune in TUNES))
+    print_figure("cover_low_mhz", min(megahertz.values()))
+    print_figure("cover_high_mhz", max(megahertz.values()))
+    # a set bit adds capacitance, so band + 1 lies below band
+    overlaps = {f"bands {band}/{band + 1}": megahertz[band + 1, 1.0] - megahertz[band, 0.2] for band in range(7)}
+    label, value = worst(overlaps, "min")
+    print(f"least overlap at {label}")
+    print_figure("overlap_mhz", value)
+    for band in BANDS:
+        print_figure(f"upper_half_mhz_band{band}", megahertz[band, 1.0] - megahertz[band, 0.6])
+        print_figure(f"lower_half_mhz_band{band}", megahertz[band, 0.6] - megahertz[band, 0.2])
+    label, value = worst({f"band {band} at {tune} V": results[band, tune]["swing"] for band, tune in results}, "min")
+    print(f"least swing at {label}")
+    print_figure("swing_v", value)
+    margins = {f"band {band} at {tune} V": 1000 * (results[band, tune]["vds_min"] - operating["tail_vdsat_op"])
+               for band, tune in results}
+    label, value = worst(margins, "min")
+    print(f"least tail margin at {label}")
+    print_figure("tail_margin_mv", value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"tank: {error}")

@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, generated in ngspice."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LENGTHS_UM = [0.13, 0.18, 0.25, 0.3, 0.5, 1.0]
+WIDTH_UM = 10.0
+VDS = 0.6
+TARGETS = [6, 8, 10, 12, 15, 18]
+CORNERS = {"tt": ("mos_tt", 27), "slow": ("mos_ss", -20), "fast": ("mos_ff", 85)}
+PARAMETERS = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cjd", "vdss", "vth", "sid"]
+
+
+def deck(device, length, section, temp, output):
+    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib")
+    sign = -1 if device == "pmos" else 1
+    saves = " ".join(f"@n.x1.nsg13_lv_{device}[{name}]" for name in PARAMETERS)
+    return f"""gm/id sweep
+.lib {models} {section}
+.temp {temp}
+vd d 0 {sign * VDS}
+vg g 0 0
+x1 d g 0 0 sg13_lv_{device} w={WIDTH_UM}u l={length}u
+.control
+save {saves}
+dc vg 0 {sign * 1.2} {sign * 0.005}
+wrdata {output} {saves}
+.endc
+.end
+"""
+
+
+def spiceinit(folder):
+    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def sweep(folder, device, length, corner):
+    section, temp = CORNERS[corner]
+    name = f"{device}_{corner}_{length}"
+    (folder / f"{name}.sp").write_text(deck(device, length, section, temp, f"{name}.txt"))
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    if result.returncode or "rror" in result.stdout + result.stderr:
+        sys.exit(f"ngspice failed on {name}:\n{result.stdout}{result.stderr}")
+    data = np.loadtxt(folder / f"{name}.txt")
+    if data.ndim != 2 or data.shape[1] != 2 * len(PARAMETERS):
+        sys.exit(f"unexpected columns in {name}.txt")
+    columns = {key: np.abs(data[:, 2 * index + 1]) for index, key in enumerate(PARAMETERS)}
+    columns["vgs"] = np.abs(data[:, 0])
+    return columns
+
+
+def summarise(columns):
+    ids = columns["ids"]
+    valid = ids > 1e-9
+    gmid = columns["gm"][valid] / ids[valid]
+    rows = []
+    for target in TARGETS:
+        # gm/id falls monotonically with vgs above weak inversion
+        above = np.nonzero(gmid >= target)[0]
+        if not len(above):
+            continue
+        index = np.nonzero(valid)[0][above[-1]]
+        width = WIDTH_UM
+        cgg = columns["cgg"][index] + columns["cgsol"][index] + columns["cgdol"][index]
+        rows.append({
+            "gmid": target,
+            "vgs": columns["vgs"][index],
+            "id_per_um_ua": ids[index] / width * 1e6,
+            "vdsat": columns["vdss"][index],
+            "vth": columns["vth"][index],
+            "cgg_per_um_ff": cgg / width * 1e15,
+            "cjd_per_um_ff": columns["cjd"][index] / width * 1e15,
+            "ft_ghz": columns["gm"][index] / (2 * np.pi * cgg) * 1e-9,
+            "gm_gds": columns["gm"][index] / columns["gds"][index],
+            "gamma": columns["sid"][index] / (4 * 1.380649e-23 * 300 * columns["gm"][index]),
+        })
+    return rows
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/tables")
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    keys = ["gmid", "vgs", "id_per_um_ua", "vdsat", "vth", "cgg_per_um_ff", "cjd_per_um_ff", "ft_ghz", "gm_gds", "gamma"]
+    lines = ["device corner l_um " + " ".join(keys)]
+    for device in ("nmos", "pmos"):
+        for corner in CORNERS:
+            for length in LENGTHS_UM:
+                for row in summarise(sweep(folder, device, length, corner)):
+                    lines.append(f"lv_{device} {corner} {length} " + " ".join(f"{row[key]:.4g}" for key in keys))
+    (folder / "gmid.txt").write_text("\n".join(lines) + "\n")
+    print(f"wrote {folder / 'gmid.txt'} ({len(lines) - 1} rows)")
+
+
+if __name__ == "__main__":
+    main()
