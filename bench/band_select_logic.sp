@@ -7,11 +7,11 @@
 * buf_1, the divider output sees one cell input
 xdiv_clk div_clk_cell div_clk vdd vss sg13g2_buf_1
 * clock pins of the twelve div_clk flops, wire estimate
-cdiv_clk div_clk_cell vss 20f
+xwdiv_clk div_clk_cell vss cparasitic c=20f
 * clock pins of the eighteen ref_clk flops, wire estimate
-cref_clk ref_clk vss 30f
+xwref_clk ref_clk vss cparasitic c=30f
 * reset pins of fourteen flops, wire estimate
-cen en vss 20f
+xwen en vss cparasitic c=20f
 
 * analog to logic
 aadc [ref_clk en div_clk_cell t0 t1 t2 t3 t4 t5 t6 t7]

@@ -1,17 +1,17 @@
-* hyalo oscillator core: pair, varactors, bank, tail
+* oscillator core
 
 .subckt core vdd vss tank_p tank_n vtune bank0 bank1 bank2 bankn0 bankn1 bankn2 vgn tail_gate tail_source
 
 * pmos pair, cross-coupled directly
-* 5 uA/um at 0.75 mA, gm/id 12.5, gmid lv_pmos tt L 0.13
+* 5 uA/um at 0.75 mA, gm/id 13, gmid lv_pmos tt L 0.13
 xmp1 tank_p tank_n vdd vdd sg13_lv_pmos w=150u l=0.13u ng=15
 xmp2 tank_n tank_p vdd vdd sg13_lv_pmos w=150u l=0.13u ng=15
 
 * nmos pair, cross-coupled through cap_cmim so that the stack fits 1.14 V
-* 11.7 uA/um at 0.75 mA, gm/id 12.5, gmid lv_nmos tt L 0.13
+* 11.7 uA/um at 0.75 mA, gm/id 12.3, gmid lv_nmos tt L 0.13
 xmn1 tank_p gate_n1 common vss sg13_lv_nmos w=64u l=0.13u ng=8
 xmn2 tank_n gate_n2 common vss sg13_lv_nmos w=64u l=0.13u ng=8
-* 6 times the 100 fF gate
+* 6 times the 100 fF gate (1.55 fF/um, gmid lv_nmos tt L 0.13)
 xcn1 tank_n gate_n1 cap_cmim w=20u l=20u
 xcn2 tank_p gate_n2 cap_cmim w=20u l=20u
 * 20 kohm, 50 times the coupling capacitor's reactance
@@ -19,10 +19,10 @@ xrn1 gate_n1 vgn vss rppd w=0.5u l=38u
 xrn2 gate_n2 vgn vss rppd w=0.5u l=38u
 
 * varactor pair, accumulation-mode pmos in its own n-well on vtune
-* 120 um2 each, 0.6 pF small-signal change from vtune 0.2 to 1.0 V
+* 300 um2 each, 0.45 to 0.53 pF differential span under swing (varactor bench)
 xvar1 vtune gate_v1 vtune vtune sg13_lv_pmos w=600u l=0.5u ng=120
 xvar2 vtune gate_v2 vtune vtune sg13_lv_pmos w=600u l=0.5u ng=120
-* 3 pF, 2.5 times the largest varactor capacitance
+* 6.9 pF, about twice the varactor's accumulation capacitance
 xcv1 tank_p gate_v1 cap_cmim w=68u l=68u
 xcv2 tank_n gate_v2 cap_cmim w=68u l=68u
 * gates at vdd, 20 kohm
@@ -47,7 +47,7 @@ xtail common tail_gate tail_source vss sg13_lv_nmos w=150u l=0.3u ng=15
 * 0.5 pF, 1.2 times the tail's gate capacitance
 xctg tail_gate vss cap_cmim w=18u l=18u
 * 0.22 pF brings the source node to about 0.41 pF, resonant with the
-* degeneration coil near 4.28 GHz; the tail alone shows only 0.18 pF there
+* degeneration coil near 4.28 GHz. The tail alone puts only 0.18 pF there.
 xcts tail_source vss cap_cmim w=12u l=12u
 * 2 pF on the common source holds the tail's drain up while a pair device
 * conducts in reverse near the bottom of the swing

@@ -1,4 +1,4 @@
-* hyalo, the analog top level; the band-select logic connects at band, hold, div_en and div_out
+* analog top level, joined by the band-select logic at band, hold, div_en and div_out
 
 .subckt hyalo vdd vss en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out
 

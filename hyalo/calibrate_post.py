@@ -25,7 +25,7 @@ def tuned_frequency(data, window, tune):
     time = data["time"]
     inside = (time >= window[0]) & (time <= window[1])
     measured = data["v(vtune)"][inside].mean()
-    if abs(measured - tune) > 0.01:
+    if not abs(measured - tune) <= 0.01:
         raise MeasurementError(f"vtune is {measured:.3f} V, not {tune} V, in its window")
     return frequency(time, data["v(lo_p)"], *window, level=data["vdd"] / 2) / 1e6
 

@@ -16,7 +16,10 @@ BANDS = range(8)
 COLUMNS = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.xcore.common)", "v(xdut.tail_source)", "v(vtune)", "v(lo_p)"]
 
 
-def operating_point(log):
+def operating_point(path):
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    log = path.read_text()
     values = {}
     for line in log.splitlines():
         match = re.fullmatch(r"\s*(tail_vdsat_op|tail_vds_op)\s*=\s*(\S+)\s*", line)
@@ -37,7 +40,7 @@ def segments(data):
         stop = START + (index + 1) * SEGMENT - 0.2e-9
         window = (time >= start) & (time <= stop)
         measured_tune = data["v(vtune)"][window].mean()
-        if abs(measured_tune - tune) > 0.01:
+        if not abs(measured_tune - tune) <= 0.01:
             raise MeasurementError(f"band {band}: vtune is {measured_tune:.3f} V, not {tune} V, in its window")
         results[band, tune] = {
             "frequency": frequency(time, differential, start, stop),
@@ -50,7 +53,7 @@ def segments(data):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = read_wrdata(folder / "tank.txt", COLUMNS)
-    operating = operating_point((folder / "run.log").read_text())
+    operating = operating_point(folder / "run.log")
     results = segments(data)
 
     megahertz = {key: value["frequency"] / 1e6 for key, value in results.items()}

@@ -3,6 +3,7 @@
 import math
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -191,14 +192,17 @@ def main():
              f"# pmos width {PMOS_RATIO:g} x nmos, l {LENGTH_UM} um, fingers of at most {FINGER_UM:g} um",
              f"# toggle_max_ghz: highest of {', '.join(f'{f / 1e9:g}' for f in TOGGLE_CLOCKS_HZ)} GHz that divides by 2 (0: none)",
              "cell corner wn_um rise_ps fall_ps mean_ps toggle_max_ghz"]
-    for corner in CORNERS:
-        for wn in WIDTHS_UM:
-            rise, fall = inverter_row(folder, corner, wn)
-            lines.append(f"inv {corner} {wn:g} {rise * 1e12:.1f} {fall * 1e12:.1f} {(rise + fall) * 5e11:.1f} -")
-        for wn in WIDTHS_UM:
-            rise, fall, highest = tspc_row(folder, corner, wn)
-            lines.append(f"tspc {corner} {wn:g} {rise * 1e12:.1f} {fall * 1e12:.1f} {(rise + fall) * 5e11:.1f} {highest / 1e9:g}")
-        print(f"{corner} done", flush=True)
+    # one ngspice process a row, rows in parallel
+    with ThreadPoolExecutor(max(1, min(8, os.cpu_count() or 1))) as pool:
+        inverters = {(corner, wn): pool.submit(inverter_row, folder, corner, wn) for corner in CORNERS for wn in WIDTHS_UM}
+        stages = {(corner, wn): pool.submit(tspc_row, folder, corner, wn) for corner in CORNERS for wn in WIDTHS_UM}
+        for corner in CORNERS:
+            for wn in WIDTHS_UM:
+                rise, fall = inverters[corner, wn].result()
+                lines.append(f"inv {corner} {wn:g} {rise * 1e12:.1f} {fall * 1e12:.1f} {(rise + fall) * 5e11:.1f} -")
+            for wn in WIDTHS_UM:
+                rise, fall, highest = stages[corner, wn].result()
+                lines.append(f"tspc {corner} {wn:g} {rise * 1e12:.1f} {fall * 1e12:.1f} {(rise + fall) * 5e11:.1f} {highest / 1e9:g}")
     (folder / "delay.txt").write_text("\n".join(lines) + "\n")
     print(f"wrote {folder / 'delay.txt'} ({len(lines) - 4} rows)")
 

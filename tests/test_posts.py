@@ -1,0 +1,321 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hyalo import calibrate_post, startup_post, tank_post
+from hyalo.measure import MeasurementError
+
+ROOT = Path(__file__).parents[1]
+VDD = 1.2
+STEP = 5e-12
+TUNES = (0.2, 0.6, 1.0)
+
+
+def written(time):
+    """Times as they read back from the file, sorted and without repeats."""
+    return np.unique([float(f"{value:.8e}") for value in time])
+
+
+def write_wrdata(path, time, columns):
+    """Write a scale and named columns the way wrdata does with wr_singlescale and wr_vecnames."""
+    lines = [" " + " ".join(f"{name:<15}" for name in ["time", *columns])]
+    for row in np.column_stack([time, *columns.values()]):
+        lines.append("".join(f"{value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def run(module, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    module.main()
+    output = capsys.readouterr().out
+    return output, figures(output)
+
+
+def run_module(name, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD), OPENBLAS_NUM_THREADS="1")
+    return subprocess.run([sys.executable, "-m", f"hyalo.{name}"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def ramp(time, start, width, low, high):
+    return low + (high - low) * np.clip((time - start) / width, 0.0, 1.0)
+
+
+# tank
+
+VDSAT = 0.18
+DIP_SEGMENT = 16
+DIP_DEPTH = 0.162
+
+
+def tank_frequencies(shifts):
+    """MHz per (band, tune); band + 1 lies 40 MHz below band, so neighbours overlap by 15 MHz unshifted."""
+    return {(band, tune): 2290.0 - 40 * band - shifts.get(band, 0) + rise
+            for band in range(8) for tune, rise in zip(TUNES, (0.0, 30.0, 55.0))}
+
+
+def tank_swings():
+    swings = {(band, tune): 0.95 + 0.01 * band - 0.02 * index for band in range(8) for index, tune in enumerate(TUNES)}
+    swings[2, 1.0] = 0.74
+    return swings
+
+
+def tank_log(folder, operating=True):
+    lines = ["Circuit: tank: eight bands at vtune 0.2, 0.6 and 1.0 V in one transient",
+             "Doing analysis at TEMP = 27.000000"]
+    if operating:
+        lines += ["tail_vdsat_op = 1.800000e-01", "tail_vds_op = 3.500000e-01"]
+    lines += ["buffer_tail_margin_mv = 1.234000e+02", "No. of Data Rows : 61601"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def tank_windows():
+    for index in range(24):
+        start = tank_post.START + index * tank_post.SEGMENT + tank_post.SETTLE
+        yield index, start, tank_post.START + (index + 1) * tank_post.SEGMENT - 0.2e-9
+
+
+def write_tank(folder, shifts, tune_error=None, stop=308e-9):
+    """Tank data sampled finely only around the measurement windows."""
+    megahertz = tank_frequencies(shifts)
+    swings = tank_swings()
+    keys = [(band, tune) for band in range(8) for tune in TUNES]
+
+    # dip at a zero of the ripple, on a sample of its own
+    dip_frequency = megahertz[keys[DIP_SEGMENT]] * 1e6
+    window_start = next(start for index, start, _ in tank_windows() if index == DIP_SEGMENT)
+    dip_time = math.ceil((window_start + 2e-9) * 2 * dip_frequency) / (2 * dip_frequency)
+
+    pieces = [np.arange(0.0, 308e-9 + 1e-12, 1e-9), [dip_time]]
+    pieces += [np.arange(start - 0.3e-9, end + 0.1e-9, STEP) for _, start, end in tank_windows()]
+    time = written(np.concatenate(pieces))
+    time = time[time <= stop]
+
+    segment = np.clip(np.floor((time - tank_post.START) / tank_post.SEGMENT).astype(int), 0, 23)
+    frequency = np.array([megahertz[key] * 1e6 for key in keys])[segment]
+    swing = np.array([swings[key] for key in keys])[segment]
+    tune = np.array([tune for _, tune in keys])[segment]
+    if tune_error:
+        index, error = tune_error
+        tune = np.where(segment == index, tune + error, tune)
+    phase = 2 * np.pi * frequency * time
+    drain_source = 0.32 + 0.004 * segment + 0.03 * (1 - np.cos(2 * phase))
+    drain_source -= np.where(segment == DIP_SEGMENT, DIP_DEPTH * np.clip(1 - abs(time - dip_time) / 50e-12, 0, 1), 0)
+    tail_source = np.full_like(time, 0.05)
+    columns = {
+        "v(xdut.tank_p)": 0.9 + swing / 2 * np.sin(phase),
+        "v(xdut.tank_n)": 0.9 - swing / 2 * np.sin(phase),
+        "v(xdut.xcore.common)": tail_source + drain_source,
+        "v(xdut.tail_source)": tail_source,
+        "v(vtune)": tune,
+        "v(lo_p)": 0.6 + 0.6 * np.tanh(4 * np.sin(phase)),
+    }
+    write_wrdata(folder / "tank.txt", time, columns)
+    tank_log(folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def tank_nominal(tmp_path_factory):
+    return write_tank(tmp_path_factory.mktemp("tank"), {4: 5, 6: 2})
+
+
+def test_tank_figures(tank_nominal, monkeypatch, capsys):
+    output, found = run(tank_post, tank_nominal, monkeypatch, capsys)
+    assert found["cover_low_mhz"] == pytest.approx(2010.0, abs=0.02)
+    assert found["cover_high_mhz"] == pytest.approx(2345.0, abs=0.02)
+    assert found["overlap_mhz"] == pytest.approx(10.0, abs=0.02)
+    assert "least overlap at bands 3/4" in output.splitlines()
+    for band in range(8):
+        assert found[f"upper_half_mhz_band{band}"] == pytest.approx(25.0, abs=0.02)
+        assert found[f"lower_half_mhz_band{band}"] == pytest.approx(30.0, abs=0.02)
+    assert found["swing_v"] == pytest.approx(0.74, rel=2e-3)
+    assert "least swing at band 2 at 1.0 V" in output.splitlines()
+    margin = 1000 * (0.32 + 0.004 * DIP_SEGMENT - DIP_DEPTH - VDSAT)
+    assert found["tail_margin_mv"] == pytest.approx(margin, abs=0.01)
+    assert "least tail margin at band 5 at 0.6 V" in output.splitlines()
+
+
+def test_tank_overlap_other_pair(tmp_path, monkeypatch, capsys):
+    # bands 3/4 now overlap by 13 MHz and bands 5/6 by 9 MHz
+    output, found = run(tank_post, write_tank(tmp_path, {4: 2, 6: 6}), monkeypatch, capsys)
+    assert found["overlap_mhz"] == pytest.approx(9.0, abs=0.02)
+    assert "least overlap at bands 5/6" in output.splitlines()
+
+
+def test_tank_by_module(tank_nominal):
+    result = run_module("tank_post", tank_nominal)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["overlap_mhz"] == pytest.approx(10.0, abs=0.02)
+
+
+def test_tank_tune_off_level(tmp_path, monkeypatch, capsys):
+    write_tank(tmp_path, {4: 5, 6: 2}, tune_error=(13, 0.03))
+    with pytest.raises(MeasurementError, match=r"band 4: vtune is 0\.630 V, not 0\.6 V"):
+        run(tank_post, tmp_path, monkeypatch, capsys)
+    result = run_module("tank_post", tmp_path)
+    assert result.returncode == 1
+    assert result.stderr.strip() == "tank: band 4: vtune is 0.630 V, not 0.6 V, in its window"
+
+
+def test_tank_stopped_early(tmp_path, monkeypatch, capsys):
+    write_tank(tmp_path, {4: 5, 6: 2}, stop=200e-9)
+    with pytest.raises(MeasurementError, match="outside the data|vtune is nan"):
+        run(tank_post, tmp_path, monkeypatch, capsys)
+
+
+def test_tank_cut_mid_line(tank_nominal, tmp_path, monkeypatch, capsys):
+    text = (tank_nominal / "tank.txt").read_text()
+    (tmp_path / "tank.txt").write_text(text[:text.index("\n", len(text) // 2) + 30])
+    (tmp_path / "run.log").write_text((tank_nominal / "run.log").read_text())
+    with pytest.raises(MeasurementError, match="columns, expected 7"):
+        run(tank_post, tmp_path, monkeypatch, capsys)
+
+
+def test_tank_log_without_operating_point(tank_nominal, tmp_path, monkeypatch, capsys):
+    (tmp_path / "tank.txt").symlink_to(tank_nominal / "tank.txt")
+    tank_log(tmp_path, operating=False)
+    with pytest.raises(MeasurementError, match="operating point"):
+        run(tank_post, tmp_path, monkeypatch, capsys)
+
+
+# calibrate
+
+EN_RISE = 10e-9
+DONE_RISE = 0.9e-6
+BAND_STEPS = [(0.3e-6, 4), (0.5e-6, 6), (0.7e-6, 7), (0.85e-6, 6)]
+
+
+def square_corners(segments, transition=30e-12):
+    """Corners of a rail-to-rail trapezoid wave, whole periods per (start, stop, MHz) segment."""
+    corners, levels = [0.0], [0.0]
+    for start, stop, megahertz in segments:
+        period = 1e-6 / megahertz
+        for k in range(int((stop - start) / period)):
+            edge = start + k * period
+            corners += [edge - transition / 2, edge + transition / 2,
+                        edge + period / 2 - transition / 2, edge + period / 2 + transition / 2]
+            levels += [0.0, VDD, VDD, 0.0]
+    return np.array(corners), np.array(levels)
+
+
+def write_calibrate(folder, low, high, calibrated=2141.5, done=True):
+    lo_corners, lo_levels = square_corners([(EN_RISE + 1e-9, DONE_RISE, 2300.0), (DONE_RISE, 1.455e-6, calibrated),
+                                            (1.455e-6, 1.525e-6, low), (1.525e-6, 1.59e-6, high)])
+    tune_corners = [0.0, 1.45e-6, 1.455e-6, 1.52e-6, 1.525e-6, 1.59e-6]
+    tune_levels = [0.6, 0.6, 0.2, 0.2, 1.0, 1.0]
+    step_times = [EN_RISE, DONE_RISE, DONE_RISE + 10e-9] + [when for when, _ in BAND_STEPS]
+    steps = np.concatenate([[when, when + 100e-12] for when in step_times])
+    time = written(np.concatenate([np.arange(0.0, 1.59e-6 + 1e-12, 1e-9), lo_corners, tune_corners, steps]))
+
+    columns = {
+        "v(lo_p)": np.interp(time, lo_corners, lo_levels),
+        "v(done)": ramp(time, DONE_RISE, 100e-12, 0.0, VDD if done else 0.0),
+        "v(en)": ramp(time, EN_RISE, 100e-12, 0.0, VDD),
+        "v(vtune)": np.interp(time, tune_corners, tune_levels),
+    }
+    band = np.zeros_like(time, dtype=int)
+    for when, code in BAND_STEPS:
+        band = np.where(time >= when + 50e-12, code, band)
+    for bit in range(3):
+        columns[f"v(band{bit})"] = VDD * ((band >> bit) & 1)
+    columns["i(vdd)"] = ramp(time, DONE_RISE + 10e-9, 100e-12, -3.5e-3, -3.0e-3)
+    write_wrdata(folder / "calibrate.txt", time, columns)
+    return folder
+
+
+def test_calibrate_figures(tmp_path, monkeypatch, capsys):
+    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5), monkeypatch, capsys)
+    assert found["cal_time_us"] == pytest.approx(0.89, abs=1e-5)
+    assert found["band"] == 6
+    assert found["f_cal_mhz"] == pytest.approx(2141.5, abs=0.01)
+    assert found["vtune_cal_v"] == pytest.approx(0.6, abs=1e-6)
+    assert found["power_mw"] == pytest.approx(3.6, rel=1e-3)
+    assert found["lo_swing_v"] == pytest.approx(VDD, abs=1e-6)
+    assert found["f_low_mhz"] == pytest.approx(2068.0, abs=0.01)
+    assert found["f_high_mhz"] == pytest.approx(2226.5, abs=0.01)
+    assert found["spare_low_mhz"] == pytest.approx(72.0, abs=0.01)
+    assert found["spare_high_mhz"] == pytest.approx(86.5, abs=0.01)
+    assert found["lo_ok"] == 1
+
+
+def test_calibrate_high_end_short(tmp_path, monkeypatch, capsys):
+    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2121.0), monkeypatch, capsys)
+    assert found["spare_high_mhz"] == pytest.approx(-19.0, abs=0.01)
+    assert found["lo_ok"] == 0
+
+
+def test_calibrate_done_never_rises(tmp_path, monkeypatch, capsys):
+    write_calibrate(tmp_path, 2068.0, 2226.5, done=False)
+    with pytest.raises(MeasurementError, match="done never rises"):
+        run(calibrate_post, tmp_path, monkeypatch, capsys)
+
+
+def test_calibrate_missing_file(tmp_path, monkeypatch, capsys):
+    with pytest.raises(MeasurementError, match="no such file"):
+        run(calibrate_post, tmp_path, monkeypatch, capsys)
+    result = run_module("calibrate_post", tmp_path)
+    assert result.returncode == 1
+    assert result.stderr.startswith("calibrate: ") and "calibrate.txt: no such file" in result.stderr
+
+
+# startup
+
+START_EN = 20e-9
+START_GROWTH = 4e-9
+
+
+def write_startup(folder, peak=VDD / 2, middle=60e-9, stop=100e-9):
+    """Oscillation from en on, with logistic envelopes of known rise."""
+    time = written(np.arange(0.0, stop, STEP))
+    envelope = 1 / (1 + np.exp(-(time - middle) / START_GROWTH)) * (time > START_EN + 1e-9)
+    phase = 2 * np.pi * 2e9 * time
+    columns = {
+        "v(lo_p)": VDD / 2 + peak * envelope * np.sin(phase),
+        "v(en)": ramp(time, START_EN, 100e-12, 0.0, VDD),
+        "v(xdut.tank_p)": 0.9 + 0.4 * envelope * np.sin(phase - 0.3),
+        "v(xdut.tank_n)": 0.9 - 0.4 * envelope * np.sin(phase - 0.3),
+    }
+    write_wrdata(folder / "startup.txt", time, columns)
+    return folder
+
+
+def test_startup_time(tmp_path, monkeypatch, capsys):
+    _, found = run(startup_post, write_startup(tmp_path), monkeypatch, capsys)
+    enabled = START_EN + 50e-12
+
+    # lo at 0.9 of its final half swing, tank differential at 0.25 of its 0.8
+    full = 60e-9 + START_GROWTH * math.log(9)
+    tank = 60e-9 - START_GROWTH * math.log(0.8 / 0.25 - 1)
+    assert found["start_ns"] == pytest.approx((full - enabled) * 1e9, abs=0.02)
+    assert found["tank_start_ns"] == pytest.approx((tank - enabled) * 1e9, abs=0.02)
+
+
+def test_startup_by_module(tmp_path):
+    result = run_module("startup_post", write_startup(tmp_path, middle=50e-9))
+    assert result.returncode == 0, result.stderr
+    full = 50e-9 + START_GROWTH * math.log(9)
+    assert figures(result.stdout)["start_ns"] == pytest.approx((full - START_EN - 50e-12) * 1e9, abs=0.02)
+
+
+def test_startup_short_of_full_swing(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, peak=0.5)
+    with pytest.raises(MeasurementError, match="never reaches 0.54"):
+        run(startup_post, tmp_path, monkeypatch, capsys)

@@ -1,0 +1,100 @@
+# HYALO
+
+HYALO is a self-calibrating LC VCO for the WCDMA receive LO (2.11 to 2.17 GHz) on IHP SG13G2 at 1.2 V. A complementary cross-coupled sg13_lv pair drives a 3 nH lumped coil, tuned by an accumulation-mode varactor pair on vtune and a 3-bit binary cap_cmim bank. The NMOS tail carries a 3.4 nH coil in its source, tuned with the source node's capacitance near 4.28 GHz, so the tail's channel noise is blocked at twice the carrier without using headroom. A CML buffer and self-biased inverters drive the LO outputs. At enable, the band-select logic holds vtune at vcal (0.6 V), counts the VCO divided by 4 in windows of eight 26 MHz reference cycles, and searches the bank until the target word is bracketed.
+
+```
+              vdd
+               |
+        +------+------+
+        |  pmos pair  |  direct cross-coupling           vcal --[hold]-- vtune (varactor wells, <= 100 pF)
+ tank_p +-----+-------+ tank_n
+        | 3 nH, Q 15  |--- varactors (gates at vdd through rppd, coupled through cap_cmim)
+        |             |--- bank: 3 bits of cap_cmim + sg13_lv switch
+        |  nmos pair  |  cross-coupled through cap_cmim, gates at vgn (replica bias)
+        +------+------+ common (2 pF)
+               |                                     tank --C--> CML buffer --C--> self-biased
+         tail nmos <-- switch <-- 2 kohm / 10 pF <-- 1:30 <-- iref 50 uA          inverters --> lo_p, lo_n
+               |                                                                          |
+         3.4 nH, Q 10 (+0.22 pF: 4.28 GHz)                                           TSPC /4 (div_en)
+               |                band[2:0], hold, div_en       +----------------+          |
+              vss   <-----------------------------------------| band_select.sv |<---------+
+                                                              |                |<-- ref_clk 26 MHz
+                                                              +----------------+<-- target[7:0], en
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V |
+| en | input | enable; its rising edge starts calibration, low resets the logic and stops the tail, buffer and divider |
+| iref | input | 50 uA reference current sourced into the pin |
+| vtune | input | tuning voltage from the PLL loop filter, 0.2 to 1.0 V, at most 100 pF on the pin |
+| vcal | input | 0.6 V reference, tied to vtune during calibration |
+| ref_clk | input | 26 MHz reference clock |
+| target[7:0] | input | target count word, 165 for 2.14 GHz |
+| lo_p, lo_n | output | rail-to-rail LO at the carrier |
+| done | output | calibration finished |
+| band[2:0] | output | chosen band |
+
+Frequency rises with vtune. One count of the target word is 13 MHz. The chosen band is the one with most capacitance whose count at vcal is at least the target.
+
+## Results
+
+All figures come from `signoff run signoff/hyalo.toml` on the schematic (no layout yet), at the worst of the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, res and cap wcs) and fast (ff, 1.26 V, 85 C, res and cap bcs), and over three fixed-seed mismatch samples where the row asks for them.
+
+Each row names the bench that made it. The run is the whole `signoff run` of this revision on 8 cores.
+
+| Row | Limit | Worst | Where | Bench | Source |
+|---|---|---|---|---|---|
+| function_typ, function, function_mismatch | calibrates and drives the LO | 1 at every corner and seed | all | calibrate | schematic with the logic |
+| cal_spare_low | at least 15 MHz | 122.9 MHz | slow | calibrate | schematic with the logic |
+| cal_spare_high | at least 15 MHz | 79.0 MHz | tt | calibrate | schematic with the logic |
+| cal_time | at most 1.5 us | 1.385 us | slow | calibrate | schematic with the logic |
+| power | at most 6 mW (typical) | 3.60 mW | tt | calibrate | schematic with the logic |
+| cover_low | at most 2000 MHz | 1899.5 MHz | fast | tank | schematic |
+| cover_high | at least 2280 MHz | 2414.9 MHz | slow | tank | schematic |
+| band_overlap | at least 0 MHz | 128.7 MHz | slow | tank | schematic |
+| swing | at least 0.5 V | 0.641 V | slow | tank | schematic |
+| tail_saturation | at least 0 mV | 61.2 mV | slow | tank | schematic |
+| loop_gain | at least 2.5 | 2.88 | slow, 1.14 V, 85 C | loopgain | schematic |
+| tail_noise | at least 5 dB | 9.26 dB | fast | tailnoise | schematic |
+| startup | at most 100 ns | 30.1 ns | slow, -20 C | startup | schematic |
+| lo_stability | at least 45 deg | 77.7 deg | slow | lostab | schematic |
+| logic_reset | at most 0 | 0 | | reset | RTL in Icarus |
+| phase_noise, model_agreement | | not built | | model | model |
+| logic_bench, logic_checks, flow rows | | not built | | logic, flow | logic |
+
+The calibration chose band 4 at tt and fast and band 3 at slow, and band 4 in each mismatch sample. The calibrated frequency at vcal was 2125.9 to 2169.8 MHz over the corners and samples. The project's own rows (operating-point margins, a monotonic varactor curve, the buffer tail's margin, vtune settling, the divider's ratio, the LO drive and the coil models' q) are in `signoff/hyalo.toml`, and all of them are met.
+
+The model rows (phase noise and model agreement), the logic's bench and flow rows and the layout are not built yet. They are listed in `signoff/pending`, which CI prints.
+
+## Use
+
+The project needs these tools on the path: ngspice 45 with the IHP OSDI models, Verilator 5 (through `ngspice vlnggen`), Icarus Verilog 13, GNU make, Python 3.11 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While items stay open, its last line is SIGNOFF OPEN.
+
+| Command | Action |
+|---|---|
+| `make` | builds the logic for d_cosim and runs the whole circuit with its logic at the typical corner (`signoff sim signoff/hyalo.toml calibrate --corner tt`), printing its figures |
+| `make test` | the test command: builds the logic and the sizing tables, runs pytest, then `signoff run signoff/hyalo.toml` |
+| `make tables` | gm/ID and delay tables in `build/tables/` (the sizes in `circuit/` cite them) |
+| `signoff sim signoff/hyalo.toml BENCH --corner tt` | one bench at one corner while designing |
+
+`.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`.
+
+## Run times
+
+The calibrate bench simulates 1.59 us of the whole circuit with its logic in d_cosim. One run takes about 10 CPU minutes at one corner (six runs in parallel took 10 min 21 s of wall time and 60 CPU minutes), against a budget of 10 CPU minutes. It uses reltol 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. The whole `signoff run` took 11 min 20 s of wall time and 86 CPU minutes on 8 cores.
+
+## Contents
+
+| Folder | Contents |
+|---|---|
+| `circuit/` | hand-written subcircuits, one block a file, each size with its reason |
+| `rtl/` | band-select logic and its d_cosim wrapper |
+| `bench/` | ngspice testbenches and their includes (LO load, start-up noise, the logic's d_cosim instance) |
+| `hyalo/` | measurement code and the benches' post scripts |
+| `tools/` | generators of the sizing tables and of the start-up noise source |
+| `tests/` | pytest tests, the logic's Icarus and Verilator benches, the planted fault |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `doc/` | design review and design notes |
