@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/hyalo.toml
 
-.PHONY: all tables logic test reset clean
+.PHONY: all tables logic test reset crossings clean
 
 all: logic
 	signoff sim $(CONFIG) calibrate --corner tt
@@ -39,3 +39,8 @@ reset:
 	mkdir -p $(RESET_DIR)
 	iverilog -g2012 -o $(RESET_DIR)/reset_tb.vvp tests/logic/reset_tb.sv rtl/band_select.sv
 	vvp -n $(RESET_DIR)/reset_tb.vvp
+
+# shortest benches at the crossings of the ranges, outside CI
+CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank
+crossings: logic
+	for bench in $(CROSSING_BENCHES); do signoff sim tools/crossings.toml $$bench || exit 1; done

@@ -49,6 +49,15 @@ at twice the carrier. Raising the pair's gate bias by 70 mV moved the mean but n
 the dips. A 2 pF cap_cmim on the common source holds it, and the margin is now 61 mV
 at the slow corner and 103 mV at tt.
 
+Tail source resonance
+---------------------
+
+The first ``tailnoise`` runs found the tail's source node resonant at 6.0 to 6.7 GHz,
+not 4.28 GHz, with a reduction of 6.5 dB at the fast corner. The tail in saturation
+puts only about 0.18 pF on its source, less than half of its gate capacitance. A
+0.22 pF cap_cmim on the source brings the resonance to 4.2 to 4.8 GHz over the
+corners and the reduction to 9.3 to 9.9 dB.
+
 Loop gain at ss, 1.14 V, 85 C
 -----------------------------
 

@@ -67,6 +67,8 @@ Each row names the bench that made it. The run is the whole `signoff run` of thi
 
 The calibration chose band 4 at tt and fast and band 3 at slow, and band 4 in each mismatch sample. The calibrated frequency at vcal was 2125.9 to 2169.8 MHz over the corners and samples. The project's own rows (operating-point margins, a monotonic varactor curve, the buffer tail's margin, vtune settling, the divider's ratio, the LO drive and the coil models' q) are in `signoff/hyalo.toml`, and all of them are met.
 
+Each block's shortest bench was also run at four crossings of the ranges outside CI (`make crossings`), with the results in `doc/crossings.rst`.
+
 The model rows (phase noise and model agreement), the logic's bench and flow rows and the layout are not built yet. They are listed in `signoff/pending`, which CI prints.
 
 ## Use
@@ -77,6 +79,7 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 |---|---|
 | `make` | builds the logic for d_cosim and runs the whole circuit with its logic at the typical corner (`signoff sim signoff/hyalo.toml calibrate --corner tt`), printing its figures |
 | `make test` | the test command: builds the logic and the sizing tables, runs pytest, then `signoff run signoff/hyalo.toml` |
+| `make crossings` | the shortest benches at the crossings of the ranges, outside CI |
 | `make tables` | gm/ID and delay tables in `build/tables/` (the sizes in `circuit/` cite them) |
 | `signoff sim signoff/hyalo.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -97,4 +100,4 @@ The calibrate bench simulates 1.59 us of the whole circuit with its logic in d_c
 | `tools/` | generators of the sizing tables and of the start-up noise source |
 | `tests/` | pytest tests, the logic's Icarus and Verilator benches, the planted fault |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the crossings run |
