@@ -87,7 +87,7 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 
 ## Run times
 
-The calibrate bench simulates 1.59 us of the whole circuit with its logic in d_cosim. One run takes about 10 CPU minutes at one corner (six runs in parallel took 10 min 21 s of wall time and 60 CPU minutes), against a budget of 10 CPU minutes. It uses reltol 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. The whole `signoff run` took 11 min 20 s of wall time and 86 CPU minutes on 8 cores.
+The calibrate bench simulates 1.59 us of the whole circuit with its logic in d_cosim. One run takes 10 to 11 CPU minutes at one corner (six runs in parallel took 60 CPU minutes in all, and a single tt run took 11.1 CPU minutes while CI ran beside it), against a budget of 10 CPU minutes. The deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 14 min 56 s of wall time and 102 CPU minutes on 8 cores, of which `signoff run` took about 12.5 minutes.
 
 ## Contents
 
