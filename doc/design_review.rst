@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started. Each
-finding below was worked through a concrete case, and each serious one has a run
-that covers it. Rows named in the last column are rows of ``signoff/hyalo.toml``
-or of the locked limits that it includes.
+Each finding below is a case that failed in the plan when it was worked through
+before design work started. Each serious one has a run that covers it. Rows named
+in the last column are rows of ``signoff/hyalo.toml`` or of the locked limits that
+it includes.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ HYALO is a self-calibrating LC VCO for the WCDMA receive LO (2.11 to 2.17 GHz) o
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
-| en | input | enable; its rising edge starts calibration, low resets the logic and stops the tail, buffer and divider |
+| en | input | enable. A rising edge starts calibration, and a low level resets the logic and stops the tail, buffer and divider |
 | iref | input | 50 uA reference current sourced into the pin |
 | vtune | input | tuning voltage from the PLL loop filter, 0.2 to 1.0 V, at most 100 pF on the pin |
 | vcal | input | 0.6 V reference, tied to vtune during calibration |
@@ -37,7 +37,7 @@ HYALO is a self-calibrating LC VCO for the WCDMA receive LO (2.11 to 2.17 GHz) o
 | done | output | calibration finished |
 | band[2:0] | output | chosen band |
 
-Frequency rises with vtune. One count of the target word is 13 MHz. The chosen band is the one with most capacitance whose count at vcal is at least the target.
+Frequency rises with vtune. One count of the target word is 13 MHz. The chosen band is the one with most capacitance whose count at vcal is at least the target. The LO drivers have no enable of their own, so their self-biased inverters draw about 0.5 mA (tt) while en is low.
 
 ## Results
 
