@@ -34,10 +34,10 @@ Varactor halves
 
 The C-V transition of the p+ gate over the n-well lies near a gate-to-well voltage
 of 0.6 to 1.0 V, so with the gate at vdd most of the tuning falls in the lower half
-of vtune. In the first ``dev`` runs at the slow corner the upper half gave only
-8 MHz. With the final load of buffer and LO drivers it gives 60 to 150 MHz and the
-lower half 92 to 187 MHz (``tank`` bench, slow). The target word was set to 165 from
-these halves.
+of vtune. In the first runs, with a stand-in buffer load, the slow corner's upper
+half gave only 8 MHz. In the final design it gives 63 to 148 MHz and the lower half
+92 to 187 MHz (``tank`` bench, slow). The target word was set to 165 from these
+halves.
 
 Tail saturation while oscillating
 ---------------------------------
