@@ -100,4 +100,6 @@ Bench traps
 The tank bench first drove vtune through 100 ohm, and vtune had not settled
 (0.217 V for 0.2 V) within its window because of the varactor wells' capacitance. The
 bench's loop filter output is now 20 ohm. ngspice refuses ``td`` on a current PWL,
-so the start-up noise writes its delay into each time point.
+so the start-up noise writes its delay into each time point. numpy 2 no longer has
+``trapz``, which stopped the calibrate post script after its first run, so power is
+integrated with ``trapezoid``.
