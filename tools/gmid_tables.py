@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, generated in ngspice."""
+import math
 import os
 import subprocess
 import sys
@@ -13,6 +14,7 @@ VDS = 0.6
 TARGETS = [6, 8, 10, 12, 15, 18]
 CORNERS = {"tt": ("mos_tt", 27), "slow": ("mos_ss", -20), "fast": ("mos_ff", 85)}
 PARAMETERS = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cjd", "vdss", "vth", "sid"]
+NOISE_FREQUENCIES = (1e4, 1e6)
 
 
 def deck(device, length, section, temp, output):
@@ -34,25 +36,76 @@ wrdata {output} {saves}
 """
 
 
+def noise_deck(device, section, temp, biases, output):
+    """One device a length, each drain current turned into v(out) by a 1 ohm transresistance."""
+    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib")
+    sign = -1 if device == "pmos" else 1
+    low, high = NOISE_FREQUENCIES
+    lines = ["gate-referred noise", f".lib {models} {section}", f".temp {temp}", f"vd d 0 {sign * VDS}"]
+    for index, length in enumerate(biases):
+        # ngspice skips a noise analysis whose input source has no ac value, and says nothing
+        lines += [f"vg{index} g{index} 0 0 ac 1",
+                  f"vsense{index} d d{index} 0",
+                  f"hsense{index} out{index} 0 vsense{index} 1",
+                  f"x{index} d{index} g{index} 0 0 sg13_lv_{device} w={WIDTH_UM}u l={length}u"]
+    lines += [".control", "set appendwrite"]
+
+    # each noise run adds a spectrum plot and an integrated one, so run k's spectrum is noise(2k - 1)
+    run = 0
+    for index, length in enumerate(biases):
+        for vgs in biases[length]:
+            run += 1
+            lines += [f"alter vg{index} dc = {sign * vgs:.6g}",
+                      f"noise v(out{index}) vg{index} lin 2 {low:g} {high:g}",
+                      f"setplot noise{2 * run - 1}",
+                      f"wrdata {output} inoise_spectrum"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def spiceinit(folder):
     osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def sweep(folder, device, length, corner):
-    section, temp = CORNERS[corner]
-    name = f"{device}_{corner}_{length}"
-    (folder / f"{name}.sp").write_text(deck(device, length, section, temp, f"{name}.txt"))
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     if result.returncode or "rror" in result.stdout + result.stderr:
         sys.exit(f"ngspice failed on {name}:\n{result.stdout}{result.stderr}")
-    data = np.loadtxt(folder / f"{name}.txt")
-    if data.ndim != 2 or data.shape[1] != 2 * len(PARAMETERS):
+    if not (folder / f"{name}.txt").is_file():
+        sys.exit(f"ngspice wrote no {name}.txt")
+    return np.loadtxt(folder / f"{name}.txt", ndmin=2)
+
+
+def sweep(folder, device, length, corner):
+    section, temp = CORNERS[corner]
+    name = f"{device}_{corner}_{length}"
+    data = simulate(folder, name, deck(device, length, section, temp, f"{name}.txt"))
+    if data.shape[1] != 2 * len(PARAMETERS):
         sys.exit(f"unexpected columns in {name}.txt")
     columns = {key: np.abs(data[:, 2 * index + 1]) for index, key in enumerate(PARAMETERS)}
     columns["vgs"] = np.abs(data[:, 0])
     return columns
+
+
+def gate_noise(folder, device, corner, biases):
+    """Gate-referred noise densities in V/sqrt(Hz), {length: [{frequency: density}, ...]} in the order of biases.
+
+    ngspice's inoise is the drain noise current over its gain from the gate,
+    which is gm at these frequencies.
+    """
+    section, temp = CORNERS[corner]
+    name = f"{device}_{corner}_noise"
+    data = simulate(folder, name, noise_deck(device, section, temp, biases, f"{name}.txt"))
+    count = sum(len(values) for values in biases.values())
+    expected = np.tile(NOISE_FREQUENCIES, count)
+    if data.shape != (len(expected), 2) or not np.allclose(data[:, 0], expected):
+        sys.exit(f"{name}.txt does not hold {count} noise runs at {NOISE_FREQUENCIES} Hz")
+    densities = iter(data[:, 1].reshape(count, len(NOISE_FREQUENCIES)))
+    return {length: [dict(zip(NOISE_FREQUENCIES, next(densities))) for _ in values] for length, values in biases.items()}
 
 
 def summarise(columns):
@@ -87,12 +140,19 @@ def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/tables")
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    keys = ["gmid", "vgs", "id_per_um_ua", "vdsat", "vth", "cgg_per_um_ff", "cjd_per_um_ff", "ft_ghz", "gm_gds", "gamma"]
+    keys = ["gmid", "vgs", "id_per_um_ua", "vdsat", "vth", "cgg_per_um_ff", "cjd_per_um_ff", "ft_ghz", "gm_gds", "gamma",
+            "vn_1mhz_nv_um", "vn_10khz_nv_um"]
     lines = ["device corner l_um " + " ".join(keys)]
     for device in ("nmos", "pmos"):
         for corner in CORNERS:
-            for length in LENGTHS_UM:
-                for row in summarise(sweep(folder, device, length, corner)):
+            tables = {length: summarise(sweep(folder, device, length, corner)) for length in LENGTHS_UM}
+            noise = gate_noise(folder, device, corner, {length: [row["vgs"] for row in rows] for length, rows in tables.items()})
+            for length, rows in tables.items():
+                # scaled to 1 um2 of gate, so a device of area a has the density over sqrt(a)
+                root_area = math.sqrt(WIDTH_UM * length)
+                for row, densities in zip(rows, noise[length]):
+                    row["vn_1mhz_nv_um"] = densities[1e6] * 1e9 * root_area
+                    row["vn_10khz_nv_um"] = densities[1e4] * 1e9 * root_area
                     lines.append(f"lv_{device} {corner} {length} " + " ".join(f"{row[key]:.4g}" for key in keys))
     (folder / "gmid.txt").write_text("\n".join(lines) + "\n")
     print(f"wrote {folder / 'gmid.txt'} ({len(lines) - 1} rows)")
