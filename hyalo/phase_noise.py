@@ -10,8 +10,15 @@ BOLTZMANN = 1.380649e-23
 MAX_CONDITION = 1e3
 
 
+def _array(name, value):
+    try:
+        return np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not an array of numbers: {value!r}") from None
+
+
 def _values(name, value):
-    value = np.asarray(value, dtype=float)
+    value = _array(name, value)
     if not np.all(np.isfinite(value)):
         raise MeasurementError(f"{name} is not finite: {value}")
     return value
@@ -41,8 +48,9 @@ def leeson(fm, f0, rp, amplitude, q, noise_factor, temperature):
     """Leeson's 1/fm^2 term in dBc/Hz: L = F k T Rp f0^2 / (A^2 Q^2 fm^2).
 
     rp is the tank's differential parallel resistance, amplitude the
-    differential peak voltage across it and q the loaded Q. This is
-    2 F k T / Ps (f0 / (2 Q fm))^2 with the tank's power Ps = A^2 / (2 Rp).
+    differential peak voltage across it, q the loaded Q and noise_factor F,
+    at least 1. This is 2 F k T / Ps (f0 / (2 Q fm))^2 with the tank's power
+    Ps = A^2 / (2 Rp).
     """
     fm = _positive("offset", fm)
     f0 = _positive("carrier", f0)
@@ -63,27 +71,24 @@ def frequency_noise(density, sensitivity):
     return (sensitivity * density) ** 2
 
 
-def _fm_term(fm, s_f):
+def _phase_noise(fm, s_f):
     fm = _positive("offset", fm)
     return _decibels(s_f / (2 * fm**2))
 
 
 def frequency_noise_term(fm, frequency_density):
     """Phase noise L = S_f / (2 fm^2) in dBc/Hz of a frequency noise density in Hz/sqrt(Hz)."""
-    return _fm_term(fm, _non_negative("frequency density", frequency_density) ** 2)
+    return _phase_noise(fm, _non_negative("frequency density", frequency_density) ** 2)
 
 
 def fm_term(fm, density, sensitivity):
     """Phase noise L = (K d)^2 / (2 fm^2) in dBc/Hz of a density d (unit/sqrt(Hz)) at a node of K Hz per unit."""
-    return _fm_term(fm, frequency_noise(density, sensitivity))
+    return _phase_noise(fm, frequency_noise(density, sensitivity))
 
 
 def power_sum(terms):
-    """Power sum in dBc/Hz of terms in dBc/Hz; a term of -inf adds nothing."""
-    try:
-        terms = np.asarray(terms, dtype=float)
-    except ValueError:
-        raise MeasurementError("terms of unequal shapes") from None
+    """Power sum in dBc/Hz of terms in dBc/Hz, each a number or an array over the same offsets; -inf adds nothing."""
+    terms = _array("terms", terms)
     if terms.ndim == 0 or len(terms) == 0:
         raise MeasurementError("no terms to sum")
     if np.any(np.isnan(terms)) or np.any(terms == np.inf):
