@@ -47,7 +47,8 @@ def test_white_frequency_noise_matches_welch(white):
 
 def test_white_frequency_noise_doubled(white):
     s_f, single, double = white
-    assert frequency_noise_term(1e5, math.sqrt(2 * s_f)) - frequency_noise_term(1e5, math.sqrt(s_f)) == pytest.approx(DOUBLING_DB)
+    change = frequency_noise_term(1e5, math.sqrt(2 * s_f)) - frequency_noise_term(1e5, math.sqrt(s_f))
+    assert change == pytest.approx(DOUBLING_DB)
     assert np.mean(double - single) == pytest.approx(DOUBLING_DB, abs=0.3)
 
 
@@ -181,6 +182,8 @@ def test_sensitivities_refuse_dependent_runs(runs):
     ([], []),
     (RUNS, [1.0, 2.0, math.nan]),
     ([[0.01, math.inf], [0.0, 1e-6]], [1.0, 2.0]),
+    ([[0.01, 1e-6], [0.02]], [1.0, 2.0]),
+    ([["a", 1e-6], [0.02, 0.0]], [1.0, 2.0]),
 ])
 def test_sensitivities_refuse_garbled(runs, changes):
     with pytest.raises(MeasurementError):
@@ -214,7 +217,7 @@ def test_frequency_noise_term_refuses(fm, density):
         frequency_noise_term(fm, density)
 
 
-@pytest.mark.parametrize("terms", [[], -120.0, [-120.0, math.nan], [-120.0, math.inf], [[-120.0, -121.0], [-122.0]]])
+@pytest.mark.parametrize("terms", [[], -120.0, [-120.0, math.nan], [-120.0, math.inf], [[-120.0, -121.0], [-122.0]], ["loud"]])
 def test_power_sum_refuses(terms):
     with pytest.raises(MeasurementError):
         power_sum(terms)
