@@ -146,7 +146,8 @@ def main():
     for device in ("nmos", "pmos"):
         for corner in CORNERS:
             tables = {length: summarise(sweep(folder, device, length, corner)) for length in LENGTHS_UM}
-            noise = gate_noise(folder, device, corner, {length: [row["vgs"] for row in rows] for length, rows in tables.items()})
+            biases = {length: [row["vgs"] for row in rows] for length, rows in tables.items()}
+            noise = gate_noise(folder, device, corner, biases)
             for length, rows in tables.items():
                 # scaled to 1 um2 of gate, so a device of area a has the density over sqrt(a)
                 root_area = math.sqrt(WIDTH_UM * length)
