@@ -80,7 +80,7 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 | `make` | builds the logic for d_cosim and runs the whole circuit with its logic at the typical corner (`signoff sim signoff/hyalo.toml calibrate --corner tt`), printing its figures |
 | `make test` | the test command: builds the logic and the sizing tables, runs pytest, then `signoff run signoff/hyalo.toml` |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI |
-| `make tables` | gm/ID and delay tables in `build/tables/` (the sizes in `circuit/` cite them) |
+| `make tables` | gm/ID and delay tables in `build/tables/` (the sizes in `circuit/` cite them); the gm/ID rows carry the gate-referred noise at 1 MHz and 10 kHz of 1 um2 of gate |
 | `signoff sim signoff/hyalo.toml BENCH --corner tt` | one bench at one corner while designing |
 
 `.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`.
@@ -96,7 +96,7 @@ The calibrate bench simulates 1.59 us of the whole circuit with its logic in d_c
 | `circuit/` | hand-written subcircuits, one block a file, each size with its reason |
 | `rtl/` | band-select logic and its d_cosim wrapper |
 | `bench/` | ngspice testbenches and their includes (LO load, start-up noise, the logic's d_cosim instance) |
-| `hyalo/` | measurement code and the benches' post scripts |
+| `hyalo/` | measurement code, the phase-noise arithmetic and the benches' post scripts |
 | `tools/` | generators of the sizing tables and of the start-up noise source |
 | `tests/` | pytest tests, the logic's Icarus and Verilator benches, the planted fault |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
