@@ -1,6 +1,7 @@
 op: the core's stack at its operating point
 .include $ROOT/circuit/hyalo.sp
 .include $ROOT/bench/lo_load.sp
+.include $ROOT/bench/core_copies.sp
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
@@ -16,11 +17,27 @@ xdiv_load div_cell div_out vdd 0 sg13g2_buf_1
 xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out hyalo
 xload lo_p lo_n 0 lo_load
 
+* tail and xmn1 copies
+xtail_copy xdut.xcore.common xdut.tail_gate xdut.tail_source tail_copy
+xnmos_copy xdut.tank_p xdut.xcore.gate_n1 xdut.xcore.common nmos_pair_copy
+
 .control
 op
-let tail_margin = 1000 * (@n.xdut.xcore.xtail.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtail.nsg13_lv_nmos[vdss])
-let pair_margin = 1000 * (@n.xdut.xcore.xmn1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmn1.nsg13_lv_nmos[vdss])
-let tail_current = 1000 * @n.xdut.xcore.xtail.nsg13_lv_nmos[ids]
+
+* tail current from the degeneration coil, which stays a schematic
+let tail_ids = i(l.xdut.xdegen.l1) + @r.xdut.xdegen.rp[i]
+let tail_current = 1000 * tail_ids
+
+* saturation voltages from the copies
+let tail_vds = v(xdut.xcore.common) - v(xdut.tail_source)
+let pair_vds = v(xdut.tank_p) - v(xdut.xcore.common)
+let tail_margin = 1000 * (tail_vds - @n.xtail_copy.xm.nsg13_lv_nmos[vdss])
+let pair_margin = 1000 * (pair_vds - @n.xnmos_copy.xm.nsg13_lv_nmos[vdss])
+
+* each pair device carries half the tail current at the balanced operating point
+let tail_copy_error = 100 * abs(@n.xtail_copy.xm.nsg13_lv_nmos[ids] / tail_ids - 1)
+let pair_copy_error = 100 * abs(2 * @n.xnmos_copy.xm.nsg13_lv_nmos[ids] / tail_ids - 1)
+
 let common_mode = v(xdut.tank_p)
 let common_source = v(xdut.xcore.common)
 echo "tail_margin_dc_mv = $&tail_margin"
@@ -28,5 +45,7 @@ echo "pair_margin_dc_mv = $&pair_margin"
 echo "tail_current_ma = $&tail_current"
 echo "tank_common_mode_v = $&common_mode"
 echo "common_source_v = $&common_source"
+echo "tail_copy_error_pct = $&tail_copy_error"
+echo "pair_copy_error_pct = $&pair_copy_error"
 .endc
 .end
