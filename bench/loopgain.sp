@@ -1,6 +1,7 @@
 loopgain: small-signal loop gain of the core in every band
 .include $ROOT/circuit/hyalo.sp
 .include $ROOT/bench/lo_load.sp
+.include $ROOT/bench/core_copies.sp
 .param band=0 tune=0.6
 
 vdd vdd 0 {vdd}
@@ -28,16 +29,33 @@ xload lo_p lo_n 0 lo_load
 * differential test current into the tank
 iprobe xdut.tank_n xdut.tank_p dc 0 ac 1
 
+* xmn1 and xmp1 copies
+xnmos_copy xdut.tank_p xdut.xcore.gate_n1 xdut.xcore.common nmos_pair_copy
+xpmos_copy xdut.tank_p xdut.tank_n vdd pmos_pair_copy
+
 .control
 let worst = 100
+let nmos_copy_error = 0
+let pmos_copy_error = 0
 foreach b 0 1 2 3 4 5 6 7
   foreach t 0.2 0.6 1.0
     alterparam band = $b
     alterparam tune = $t
     reset
     op
-    let gmp = @n.xdut.xcore.xmp1.nsg13_lv_pmos[gm]
-    let gmn = @n.xdut.xcore.xmn1.nsg13_lv_nmos[gm]
+    let gmp = @n.xpmos_copy.xm.nsg13_lv_pmos[gm]
+    let gmn = @n.xnmos_copy.xm.nsg13_lv_nmos[gm]
+
+    * each pair device carries half the tail current, taken from the degeneration coil
+    let half_tail = (i(l.xdut.xdegen.l1) + @r.xdut.xdegen.rp[i]) / 2
+    let nmos_error = 100 * abs(@n.xnmos_copy.xm.nsg13_lv_nmos[ids] / half_tail - 1)
+    let pmos_error = 100 * abs(abs(@n.xpmos_copy.xm.nsg13_lv_pmos[ids]) / half_tail - 1)
+    if nmos_error > nmos_copy_error
+      let nmos_copy_error = nmos_error
+    end
+    if pmos_error > pmos_copy_error
+      let pmos_copy_error = pmos_error
+    end
     set operating = $curplot
     ac lin 401 1.6e9 2.8e9
     let vt = v(xdut.tank_p) - v(xdut.tank_n)
@@ -59,5 +77,7 @@ foreach b 0 1 2 3 4 5 6 7
   end
 end
 echo "loop_gain = $&worst"
+echo "nmos_copy_error_pct = $&nmos_copy_error"
+echo "pmos_copy_error_pct = $&pmos_copy_error"
 .endc
 .end
