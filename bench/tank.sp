@@ -2,6 +2,7 @@ tank: eight bands at vtune 0.2, 0.6 and 1.0 V in one transient
 .include $ROOT/circuit/hyalo.sp
 .include $ROOT/bench/lo_load.sp
 .include $ROOT/bench/tank_noise.sp
+.include $ROOT/bench/core_copies.sp
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
@@ -31,11 +32,19 @@ xdiv_load div_cell div_out vdd 0 sg13g2_buf_1
 xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out hyalo
 xload lo_p lo_n 0 lo_load
 xnoise xdut.tank_p xdut.tank_n tank_noise
+xtail_copy xdut.xcore.common xdut.tail_gate xdut.tail_source tail_copy
 
 .control
 op
-echo "tail_vdsat_op = $&@n.xdut.xcore.xtail.nsg13_lv_nmos[vdss]"
-echo "tail_vds_op = $&@n.xdut.xcore.xtail.nsg13_lv_nmos[vds]"
+let tail_vds = v(xdut.xcore.common) - v(xdut.tail_source)
+echo "tail_vdsat_op = $&@n.xtail_copy.xm.nsg13_lv_nmos[vdss]"
+echo "tail_vds_op = $&tail_vds"
+
+* tail current from the degeneration coil, which stays a schematic
+let tail_ids = i(l.xdut.xdegen.l1) + @r.xdut.xdegen.rp[i]
+let tail_copy_error = 100 * abs(@n.xtail_copy.xm.nsg13_lv_nmos[ids] / tail_ids - 1)
+echo "tail_copy_error_pct = $&tail_copy_error"
+
 let buffer_margin = 1000 * (@n.xdut.xbuf.xtail.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xtail.nsg13_lv_nmos[vdss])
 echo "buffer_tail_margin_mv = $&buffer_margin"
 save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.common) v(xdut.tail_source) v(vtune) v(lo_p)
