@@ -1,4 +1,5 @@
 """Figures of the tank bench: coverage, overlap, swing and tail margins."""
+import math
 import os
 import re
 import sys
@@ -24,7 +25,13 @@ def operating_point(path):
     for line in log.splitlines():
         match = re.fullmatch(r"\s*(tail_vdsat_op|tail_vds_op)\s*=\s*(\S+)\s*", line)
         if match:
-            values[match[1]] = float(match[2])
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"run.log: {match[1]} is not a number: {match[2]}") from None
+            if not math.isfinite(value):
+                raise MeasurementError(f"run.log: {match[1]} is {value}")
+            values[match[1]] = value
     if len(values) != 2:
         raise MeasurementError("run.log lacks the tail's operating point")
     return values

@@ -77,11 +77,11 @@ def tank_swings():
     return swings
 
 
-def tank_log(folder, operating=True):
+def tank_log(folder, operating=True, vdsat="1.800000e-01"):
     lines = ["Circuit: tank: eight bands at vtune 0.2, 0.6 and 1.0 V in one transient",
              "Doing analysis at TEMP = 27.000000"]
     if operating:
-        lines += ["tail_vdsat_op = 1.800000e-01", "tail_vds_op = 3.500000e-01"]
+        lines += [f"tail_vdsat_op = {vdsat}", "tail_vds_op = 3.500000e-01", "tail_copy_error_pct = 1.835090e-06"]
     lines += ["buffer_tail_margin_mv = 1.234000e+02", "No. of Data Rows : 61601"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
@@ -193,6 +193,23 @@ def test_tank_log_without_operating_point(tank_nominal, tmp_path, monkeypatch, c
     (tmp_path / "tank.txt").symlink_to(tank_nominal / "tank.txt")
     tank_log(tmp_path, operating=False)
     with pytest.raises(MeasurementError, match="operating point"):
+        run(tank_post, tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("vdsat, message", [("1.8e-01x", "is not a number: 1.8e-01x"), ("nan", "is nan")])
+def test_tank_log_garbled_operating_point(tank_nominal, tmp_path, monkeypatch, capsys, vdsat, message):
+    (tmp_path / "tank.txt").symlink_to(tank_nominal / "tank.txt")
+    tank_log(tmp_path, vdsat=vdsat)
+    with pytest.raises(MeasurementError, match=f"tail_vdsat_op {message}"):
+        run(tank_post, tmp_path, monkeypatch, capsys)
+    result = run_module("tank_post", tmp_path)
+    assert result.returncode == 1
+    assert result.stderr.strip() == f"tank: run.log: tail_vdsat_op {message}"
+
+
+def test_tank_log_missing(tank_nominal, tmp_path, monkeypatch, capsys):
+    (tmp_path / "tank.txt").symlink_to(tank_nominal / "tank.txt")
+    with pytest.raises(MeasurementError, match="run.log is missing"):
         run(tank_post, tmp_path, monkeypatch, capsys)
 
 
