@@ -42,18 +42,18 @@ alter @vcommon_coil[dc] = vcommon
 alter @vcommon_plain[dc] = vcommon
 echo "common_source_op_v = $&vcommon"
 
-* equal drain current
+* equal drain current, read from the holding sources
 set iref_trim = 50e-6
 repeat 8
   op
-  let ids_ratio = @n.xcore_coil.xtail.nsg13_lv_nmos[ids] / @n.xcore_plain.xtail.nsg13_lv_nmos[ids]
+  let ids_ratio = i(vcommon_coil) / i(vcommon_plain)
   let iref_next = $iref_trim * ids_ratio
   set iref_trim = "$&iref_next"
   alter @iref_plain[dc] = $iref_trim
 end
 op
-let ids_coil_ma = 1000 * @n.xcore_coil.xtail.nsg13_lv_nmos[ids]
-let ids_plain_ma = 1000 * @n.xcore_plain.xtail.nsg13_lv_nmos[ids]
+let ids_coil_ma = -1000 * i(vcommon_coil)
+let ids_plain_ma = -1000 * i(vcommon_plain)
 let ids_mismatch = 100 * abs(ids_plain_ma / ids_coil_ma - 1)
 let iref_plain_ua = 1e6 * $iref_trim
 echo "ids_with_coil_ma = $&ids_coil_ma"
