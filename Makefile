@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/hyalo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables logic test reset crossings clean
 
@@ -26,9 +27,10 @@ build/logic/band_select_cosim.so: rtl/band_select_cosim.sv rtl/band_select.sv
 	cd build/logic && ngspice vlnggen -- --build-jobs 1 band_select_cosim.v ../../rtl/band_select.sv > vlnggen.log 2>&1
 	test -s $@
 
+# every configuration runs, and any failure fails the target
 test: logic tables
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
