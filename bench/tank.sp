@@ -45,6 +45,11 @@ let tail_ids = i(l.xdut.xdegen.l1) + @r.xdut.xdegen.rp[i]
 let tail_copy_error = 100 * abs(@n.xtail_copy.xm.nsg13_lv_nmos[ids] / tail_ids - 1)
 echo "tail_copy_error_pct = $&tail_copy_error"
 
+* idle the copy so that it leaves the transient's time steps alone
+alter @e.xtail_copy.edrain[gain] = 0
+alter @e.xtail_copy.egate[gain] = 0
+alter @e.xtail_copy.esource[gain] = 0
+
 let buffer_margin = 1000 * (@n.xdut.xbuf.xtail.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xtail.nsg13_lv_nmos[vdss])
 echo "buffer_tail_margin_mv = $&buffer_margin"
 save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.common) v(xdut.tail_source) v(vtune) v(lo_p)
