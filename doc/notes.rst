@@ -94,6 +94,28 @@ While disabled, the divider's gated supply floated and the operating point neede
 source stepping at the slow corner. A pull-down on that supply while div_en is low
 fixed it.
 
+Core probes after extraction
+----------------------------
+
+An extracted netlist has its devices renumbered, so probes such as
+``@n.xdut.xcore.xtail.nsg13_lv_nmos[vdss]`` stop working once the core is drawn,
+while its nets keep their schematic names. The benches read the core through nets
+and sources only. Saturation voltages and gm come from lone copies of the tail and
+pair devices in ``bench/core_copies.sp``, held at the core's net voltages by unit
+VCVS. The tail current comes from the degeneration coil, whose model stays a
+schematic, and in ``tailnoise`` from the sources that hold the common source.
+
+Each copy's drain current is held to the tail current, or half of it for a pair
+device, by the rows ``tail_copy_op``, ``pair_copy_op``, ``tail_copy_tank``,
+``nmos_copy_loopgain`` and ``pmos_copy_loopgain`` at 1 %, so a copy that no longer
+has its device's size fails. At tt, a core tail of 140 um in 14 fingers, pair nmos
+of 60 um and pair pmos of L 0.15 um, one at a time, gave 7.1 %, 8.9 % and 16.1 %.
+On the schematic the copies agree within 0.0001 %, and every figure of the four
+benches is unchanged in the six digits printed, but for the residual of the
+tailnoise current trim, which stays near 1e-5 %. The tank bench idles its tail copy
+after the operating point: left running, it moved the transient's time steps and
+the tank figures by up to 0.06 MHz.
+
 Bench traps
 -----------
 

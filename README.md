@@ -65,7 +65,7 @@ Each row names the bench that made it. The run is the whole `signoff run` of thi
 | phase_noise, model_agreement | | not built | | model | model |
 | logic_bench, logic_checks, flow rows | | not built | | logic, flow | logic |
 
-The calibration chose band 4 at tt and fast and band 3 at slow, and band 4 in each mismatch sample. The calibrated frequency at vcal was 2125.9 to 2169.8 MHz over the corners and samples. The project's own rows (operating-point margins, a monotonic varactor curve, the buffer tail's margin, vtune settling, the divider's ratio, the LO drive and the coil models' q) are in `signoff/hyalo.toml`, and all of them are met.
+The calibration chose band 4 at tt and fast and band 3 at slow, and band 4 in each mismatch sample. The calibrated frequency at vcal was 2125.9 to 2169.8 MHz over the corners and samples. The project's own rows (operating-point margins, a monotonic varactor curve, the buffer tail's margin, vtune settling, the divider's ratio, the LO drive and the coil models' q) are in `signoff/hyalo.toml`, and all of them are met. The rows on the lone copies of core devices (`tail_copy_op`, `pair_copy_op`, `tail_copy_tank`, `nmos_copy_loopgain`, `pmos_copy_loopgain`) came after that run; `signoff sim` of their benches at every corner meets them, each copy's current within 0.0001 % of the current it is held to.
 
 Each block's shortest bench was also run at four crossings of the ranges outside CI (`make crossings`), with the results in `doc/crossings.rst`.
 
@@ -78,7 +78,7 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 | Command | Action |
 |---|---|
 | `make` | builds the logic for d_cosim and runs the whole circuit with its logic at the typical corner (`signoff sim signoff/hyalo.toml calibrate --corner tt`), printing its figures |
-| `make test` | the test command: builds the logic and the sizing tables, runs pytest, then `signoff run signoff/hyalo.toml` |
+| `make test` | the test command: builds the logic and the sizing tables, runs pytest, then `signoff run` on every configuration in `signoff/` (each `*.toml` but the `*.limits.toml`), and fails if any of them fails |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI |
 | `make tables` | gm/ID and delay tables in `build/tables/` (the sizes in `circuit/` cite them) |
 | `signoff sim signoff/hyalo.toml BENCH --corner tt` | one bench at one corner while designing |
@@ -95,7 +95,7 @@ The calibrate bench simulates 1.59 us of the whole circuit with its logic in d_c
 |---|---|
 | `circuit/` | hand-written subcircuits, one block a file, each size with its reason |
 | `rtl/` | band-select logic and its d_cosim wrapper |
-| `bench/` | ngspice testbenches and their includes (LO load, start-up noise, the logic's d_cosim instance) |
+| `bench/` | ngspice testbenches and their includes (LO load, start-up noise, the logic's d_cosim instance, lone copies of core devices) |
 | `hyalo/` | measurement code and the benches' post scripts |
 | `tools/` | generators of the sizing tables and of the start-up noise source |
 | `tests/` | pytest tests, the logic's Icarus and Verilator benches, the planted fault |
