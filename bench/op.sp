@@ -13,8 +13,10 @@ vb1 band1 0 0
 vb2 band2 0 0
 vhold hold 0 0
 vdiv_en div_en 0 0
+* run mode, as after calibration
+vdone done 0 {vdd}
 xdiv_load div_cell div_out vdd 0 sg13g2_buf_1
-xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out hyalo
+xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done hyalo
 xload lo_p lo_n 0 lo_load
 
 * tail and xmn1 copies

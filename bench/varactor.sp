@@ -11,16 +11,19 @@ vbankn_off bankn_off 0 {vdd}
 * tank common-mode level of the running oscillator
 iref_op vdd iref_op 50u
 ven_op en_op 0 {vdd}
-xbias_op vdd 0 iref_op en_op tail_gate_op filtered_op vgn_op bias
-xcore_op vdd 0 tank_p_op tank_n_op vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off vgn_op tail_gate_op tail_source_op core
+ven_n_op en_n_op 0 0
+vdone done 0 0
+xbias_op vdd 0 iref_op en_op done tail_gate_op vgn_op bias
+xcore_op vdd 0 tank_p_op tank_n_op vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off vgn_op en_n_op tail_gate_op tail_source_op core
 xtank_op tank_p_op tank_n_op 0 tank_coil
 xdegen_op tail_source_op 0 0 tail_coil
 
-* core with the tail gate grounded by the bias block's enable, vgn as usual
+* core with the pair's gates held at vss by its enable clamps
 iref vdd iref 50u
 ven en 0 0
-xbias vdd 0 iref en tail_gate filtered vgn bias
-xcore vdd 0 tank_p tank_n vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off vgn tail_gate tail_source core
+ven_n en_n 0 {vdd}
+xbias vdd 0 iref en done tail_gate vgn bias
+xcore vdd 0 tank_p tank_n vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off vgn en_n tail_gate tail_source core
 xdegen tail_source 0 0 tail_coil
 
 * differential drive at the carrier, 1 ohm each side
@@ -41,23 +44,26 @@ let drive = @vdrive_p[sin]
 let f0 = drive[2]
 let period = 1 / f0
 let step = period / 64
-let settle = 60e-9
-let stop = settle + 8 * period
+let settle = 100e-9
+let stop = settle + 16 * period
 set f0 = "$&f0"
 set step = "$&step"
 set settle = "$&settle"
 set stop = "$&stop"
 
-* the varactor gates settle through 20 kohm and 3 pF, so each point waits 60 ns;
-* the projection runs over eight whole cycles on a uniform grid
+* each point starts from its operating point and waits 100 ns, six time constants of the
+* varactor gates' 2.5 kohm; the projection runs over two spans of eight whole cycles on a
+* uniform grid, and the two must agree for the point to count as settled
 set vtune_value = 0.2
 set previous_c = 1e9
 set monotonic = 1
+set drift = 0
 foreach tag 0p2 0p3 0p4 0p5 0p6 0p7 0p8 0p9 1p0
   alter @vtune[dc] = $vtune_value
   tran $step $stop $settle $step
   linearize v(tank_p) v(tank_n) i(vdrive_p) i(vdrive_n)
   let omega = 2 * pi * $f0
+  let middle = floor((length(time) - 1) / 2)
   let last = length(time) - 1
   let vdiff = v(tank_p) - v(tank_n)
   let idiff = (i(vdrive_n) - i(vdrive_p)) / 2
@@ -65,11 +71,26 @@ foreach tag 0p2 0p3 0p4 0p5 0p6 0p7 0p8 0p9 1p0
   let v_sin = vdiff * sin(omega * time)
   let i_cos = idiff * cos(omega * time)
   let i_sin = idiff * sin(omega * time)
-  let a = mean(v_cos) * length(time) - (v_cos[0] + v_cos[last]) / 2
-  let b = mean(v_sin) * length(time) - (v_sin[0] + v_sin[last]) / 2
-  let p = mean(i_cos) * length(time) - (i_cos[0] + i_cos[last]) / 2
-  let q = mean(i_sin) * length(time) - (i_sin[0] + i_sin[last]) / 2
-  let c_ff = 1e15 * (p * b - q * a) / ((a * a + b * b) * omega)
+  foreach span 0 1
+    if $span eq 0
+      let low = 0
+      let high = middle
+    else
+      let low = middle
+      let high = last
+    end
+    let count = high - low + 1
+    let a = mean(v_cos[low,high]) * count - (v_cos[low] + v_cos[high]) / 2
+    let b = mean(v_sin[low,high]) * count - (v_sin[low] + v_sin[high]) / 2
+    let p = mean(i_cos[low,high]) * count - (i_cos[low] + i_cos[high]) / 2
+    let q = mean(i_sin[low,high]) * count - (i_sin[low] + i_sin[high]) / 2
+    let c_span$span = 1e15 * (p * b - q * a) / ((a * a + b * b) * omega)
+  end
+  let c_ff = c_span1
+  let change = 100 * abs(c_span1 / c_span0 - 1)
+  if change gt $drift
+    set drift = "$&change"
+  end
   echo "c_ff_vtune_$tag = $&c_ff"
   if c_ff ge $previous_c
     set monotonic = 0
@@ -83,6 +104,7 @@ foreach tag 0p2 0p3 0p4 0p5 0p6 0p7 0p8 0p9 1p0
   set vtune_value = "$&vtune_next"
 end
 
+echo "c_drift_pct = $drift"
 let span = $c_first - $c_last
 echo "monotonic = $monotonic"
 echo "span_ff = $&span"

@@ -1,42 +1,54 @@
 * bias
 
-.subckt bias vdd vss iref en tail_gate filtered vgn
+.subckt bias vdd vss iref en done tail_gate vgn
 
-* enable complement
-* 1 um / 2 um, light load on en
-xinvn en_n en vss vss sg13_lv_nmos w=1u l=0.13u
-xinvp en_n en vdd vdd sg13_lv_pmos w=2u l=0.13u
+* control complements
+* 1 um / 2 um, light load on en and done
+xen_n en_n en vss vss sg13_lv_nmos w=1u l=0.13u
+xen_p en_n en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdone_n done_n done vss vss sg13_lv_nmos w=1u l=0.13u
+xdone_p done_n done vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* reference diode, 1:30 to the tail
-* 10 uA/um at 50 uA, gm/id 11.5, gmid lv_nmos tt L 0.3
+* reference diode, 1:30 to the tail, also the buffer's tail reference
+* 10 uA/um at 50 uA, gm/id 11.5, gmid lv_nmos tt L 0.3; 12 nV/rtHz at 1 MHz, 250 times below after the filter
 xref iref iref vss vss sg13_lv_nmos w=5u l=0.3u
 
-* filter, 2 kohm and 10 pF, stays charged while en is low
-xrf iref filtered vss rppd w=1u l=7.7u
-xcf filtered vss cap_cmim w=82u l=82u
+* tail filter, 1 Mohm and 40 pF, pole near 4 kHz; 0.5 nV/rtHz at 1 MHz from the resistor
+* rhigh and cap_cmim, because a mos capacitor's gate leakage through 1 Mohm would move the tail current
+* between the two modes. No switch sits after the filter: its thermal noise would reach the tail gate.
+xrf iref tail_gate vss rhigh w=0.5u l=338u
+xcf tail_gate vss cap_cmim w=164u l=164u
+* bypass while done is low, 200 ohm at the slow corner against the diode's 1.7 kohm
+xbypass_tn iref done_n tail_gate vss sg13_lv_nmos w=8u l=0.13u ng=2
+xbypass_tp iref done tail_gate vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
-* enable switch to the tail gate, which alone is grounded while en is low
-* 10 um each side, under 300 ohm at the slow corner against 1 pF of gate
-xpassn filtered en tail_gate vss sg13_lv_nmos w=10u l=0.13u ng=2
-xpassp filtered en_n tail_gate vdd sg13_lv_pmos w=10u l=0.13u ng=2
-* 2 um, empties the gate in a few nanoseconds
-xoff tail_gate en_n vss vss sg13_lv_nmos w=2u l=0.13u
-
-* replica current, 25 uA from the reference through a pmos mirror
-* half the reference width, same density
-xsink mirror_p filtered vss vss sg13_lv_nmos w=2.5u l=0.3u
-* 2.5 uA/um at 25 uA, gm/id 10, gmid lv_pmos tt L 0.5
-xmp_diode mirror_p mirror_p vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xmp_out vgn mirror_p vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+* replica current, 200 uA from the reference through a pmos mirror
+* four times the reference width, same density
+xsink mirror_p iref vss vss sg13_lv_nmos w=20u l=0.3u ng=4
+* 2.5 uA/um at 200 uA, gm/id 10, gmid lv_pmos tt L 0.5
+xmirror_diode mirror_p mirror_p vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
+xmirror_out replica mirror_p vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 
 * replica of one pair nmos at its density over a resistor that stands for the tail's vds
-* 1/30 of a pair nmos, 25 uA against its 0.75 mA
-xrep vgn vgn replica_source vss sg13_lv_nmos w=2.13u l=0.13u
-* 13.5 kohm, 0.34 V at 25 uA
-xrrep replica_source vss vss rppd w=0.5u l=25.7u
-* 2 pF, holds vgn against the pair's gate resistors
-xcg vgn vss cap_cmim w=36u l=36u
+* 200 uA against the pair device's 0.75 mA; about 2 kohm at vgn, so that vgn recovers from the
+* pair's gate charge at enable in tens of ns in calibrate mode
+xrep replica replica replica_source vss sg13_lv_nmos w=17u l=0.13u ng=4
+* 1.7 kohm, 0.34 V at 200 uA
+xrrep replica_source vss vss rppd w=2u l=12u
+
+* vgn filter, 500 kohm and 10 pF, pole near 32 kHz; 2.9 nV/rtHz at 1 MHz from the resistor
+xrg replica vgn_filtered vss rhigh w=0.5u l=169u
+xcg vgn_filtered vss cap_cmim w=82u l=82u
+* bypass while done is low
+xbypass_gn replica done_n vgn_filtered vss sg13_lv_nmos w=8u l=0.13u ng=2
+xbypass_gp replica done vgn_filtered vdd sg13_lv_pmos w=16u l=0.13u ng=4
+
+* vgn to the pair's gate resistors while en is high; open while en is low, so that the core's
+* gate clamps do not discharge the filter
+* vsg 0.9 V, 500 ohm at the slow corner
+xvgn_switch vgn_filtered en_n vgn vdd sg13_lv_pmos w=10u l=0.13u ng=2
 
 * wire estimates
 xwt tail_gate vss cparasitic c=10f
+xwv vgn vss cparasitic c=10f
 .ends bias

@@ -1,6 +1,6 @@
 * oscillator core
 
-.subckt core vdd vss tank_p tank_n vtune bank0 bank1 bank2 bankn0 bankn1 bankn2 vgn tail_gate tail_source
+.subckt core vdd vss tank_p tank_n vtune bank0 bank1 bank2 bankn0 bankn1 bankn2 vgn en_n tail_gate tail_source
 
 * pmos pair, cross-coupled directly
 * 5 uA/um at 0.75 mA, gm/id 13, gmid lv_pmos tt L 0.13
@@ -11,23 +11,27 @@ xmp2 tank_n tank_p vdd vdd sg13_lv_pmos w=150u l=0.13u ng=15
 * 11.7 uA/um at 0.75 mA, gm/id 12.3, gmid lv_nmos tt L 0.13
 xmn1 tank_p gate_n1 common vss sg13_lv_nmos w=64u l=0.13u ng=8
 xmn2 tank_n gate_n2 common vss sg13_lv_nmos w=64u l=0.13u ng=8
-* 6 times the 100 fF gate (1.55 fF/um, gmid lv_nmos tt L 0.13)
-xcn1 tank_n gate_n1 cap_cmim w=20u l=20u
-xcn2 tank_p gate_n2 cap_cmim w=20u l=20u
-* 20 kohm, 50 times the coupling capacitor's reactance
-xrn1 gate_n1 vgn vss rppd w=0.5u l=38u
-xrn2 gate_n2 vgn vss rppd w=0.5u l=38u
+* 10 times the 100 fF gate (1.55 fF/um, gmid lv_nmos tt L 0.13)
+xcn1 tank_n gate_n1 cap_cmim w=25.8u l=25.8u
+xcn2 tank_p gate_n2 cap_cmim w=25.8u l=25.8u
+* 3 kohm, 7 nV/rtHz on each gate, under 5 % of the tank's loss
+xrn1 gate_n1 vgn vss rppd w=0.5u l=5.7u
+xrn2 gate_n2 vgn vss rppd w=0.5u l=5.7u
+* gates held at vss while en is low, so the pair and tail stop and the tail gate keeps its bias
+* 1 um, a few fF on the gate node
+xclamp1 gate_n1 en_n vss vss sg13_lv_nmos w=1u l=0.13u
+xclamp2 gate_n2 en_n vss vss sg13_lv_nmos w=1u l=0.13u
 
 * varactor pair, accumulation-mode pmos in its own n-well on vtune
-* 300 um2 each, 0.45 to 0.53 pF differential span under swing (varactor bench)
-xvar1 vtune gate_v1 vtune vtune sg13_lv_pmos w=600u l=0.5u ng=120
-xvar2 vtune gate_v2 vtune vtune sg13_lv_pmos w=600u l=0.5u ng=120
-* 6.9 pF, about twice the varactor's accumulation capacitance
-xcv1 tank_p gate_v1 cap_cmim w=68u l=68u
-xcv2 tank_n gate_v2 cap_cmim w=68u l=68u
-* gates at vdd, 20 kohm
-xrv1 gate_v1 vdd vss rppd w=0.5u l=38u
-xrv2 gate_v2 vdd vss rppd w=0.5u l=38u
+* 200 um2 each, sized for the halves of span and the tuning slope (tank bench)
+xvar1 vtune gate_v1 vtune vtune sg13_lv_pmos w=400u l=0.5u ng=80
+xvar2 vtune gate_v2 vtune vtune sg13_lv_pmos w=400u l=0.5u ng=80
+* 4.6 pF, about twice the varactor's accumulation capacitance
+xcv1 tank_p gate_v1 cap_cmim w=55.5u l=55.5u
+xcv2 tank_n gate_v2 cap_cmim w=55.5u l=55.5u
+* gates at vdd, 2.5 kohm: 17 ns with the gate node, 6.4 nV/rtHz, 2 % of the tank's loss
+xrv1 gate_v1 vdd vss rppd w=0.5u l=4.75u
+xrv2 gate_v2 vdd vss rppd w=0.5u l=4.75u
 
 * bank, three binary bits of one unit each side per lsb
 xbit0 tank_p tank_n bank0 bankn0 vss bank_unit
@@ -39,7 +43,7 @@ xbit2c tank_p tank_n bank2 bankn2 vss bank_unit
 xbit2d tank_p tank_n bank2 bankn2 vss bank_unit
 
 * fixed capacitance, sets the band centre
-xcfix tank_p tank_n cap_cmim w=17u l=17u
+xcfix tank_p tank_n cap_cmim w=21.9u l=21.9u
 
 * tail, its gate bypassed locally so that it is ac ground at twice the carrier
 * 10 uA/um at 1.5 mA, gm/id 12, gmid lv_nmos tt L 0.3, 1:30 from the 5 um reference

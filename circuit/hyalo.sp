@@ -1,6 +1,6 @@
-* analog top level, joined by the band-select logic at band, hold, div_en and div_out
+* analog top level, joined by the band-select logic at band, hold, div_en, div_out and done
 
-.subckt hyalo vdd vss en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out
+.subckt hyalo vdd vss en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done
 
 * bank drive, true from the logic's cell outputs and complement here
 * inv_1 per bit, each drives two rppd pull resistors per unit
@@ -8,14 +8,14 @@ xbankn0 bankn0 band0 vdd vss sg13g2_inv_1
 xbankn1 bankn1 band1 vdd vss sg13g2_inv_1
 xbankn2 bankn2 band2 vdd vss sg13g2_inv_1
 
-* enable complement for the buffer switch
+* enable complement for the buffer switch and the pair's gate clamps
 xen_n en_n en vdd vss sg13g2_inv_1
 
-xbias vdd vss iref en tail_gate filtered vgn bias
-xcore vdd vss tank_p tank_n vtune band0 band1 band2 bankn0 bankn1 bankn2 vgn tail_gate tail_source core
+xbias vdd vss iref en done tail_gate vgn bias
+xcore vdd vss tank_p tank_n vtune band0 band1 band2 bankn0 bankn1 bankn2 vgn en_n tail_gate tail_source core
 xtank tank_p tank_n vss tank_coil
 xdegen tail_source vss vss tail_coil
-xbuf vdd vss tank_p tank_n buf_p buf_n filtered en en_n buffer
+xbuf vdd vss tank_p tank_n buf_p buf_n iref en en_n buffer
 xlo vdd vss buf_p buf_n lo_p lo_n lo_driver
 xdiv vdd vss lo_p div_en div_out div4
 xhold vdd vss vcal vtune hold hold
