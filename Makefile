@@ -43,6 +43,6 @@ reset:
 	vvp -n $(RESET_DIR)/reset_tb.vvp
 
 # shortest benches at the crossings of the ranges, outside CI
-CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank
+CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank settle model
 crossings: logic
 	for bench in $(CROSSING_BENCHES); do signoff sim tools/crossings.toml $$bench || exit 1; done

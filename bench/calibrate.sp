@@ -49,10 +49,10 @@ xnoise xdut.tank_p xdut.tank_n tank_noise delay=12n
 .option reltol=1e-3
 
 .control
-save v(lo_p) v(done) v(en) v(vtune) v(band0) v(band1) v(band2) i(vdd)
+save v(lo_p) v(done) v(en) v(vtune) v(band0) v(band1) v(band2) i(vdd) v(div_out)
 tran 5p 1.59u 0 5p
 set wr_singlescale
 set wr_vecnames
-wrdata calibrate.txt v(lo_p) v(done) v(en) v(vtune) v(band0) v(band1) v(band2) i(vdd)
+wrdata calibrate.txt v(lo_p) v(done) v(en) v(vtune) v(band0) v(band1) v(band2) i(vdd) v(div_out)
 .endc
 .end

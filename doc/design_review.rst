@@ -119,3 +119,113 @@ A second reading of the plan found three more cases.
      - An analog configuration for the drawn core runs the tank, loopgain, tailnoise
        and model benches on its extracted netlist with the lumped coils.
      - open item ``core-layout``
+
+Review of the first landed circuit
+----------------------------------
+
+The landed schematic was read and simulated beyond its rows, and two more serious
+cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Low-frequency noise on the bias nodes frequency-modulates the tank. At tt, band 4,
+       vtune 0.6 V, ``.noise`` at the operating point times the frequency's measured
+       sensitivity gave about -97 dBc/Hz at 1 MHz: the pair's replica gate bias
+       -99.7 dBc/Hz, the tail current through a 4 MHz filter -100.3 dBc/Hz and the
+       20 kohm varactor gate resistors -109.6 dBc/Hz, against about -128 dBc/Hz for the
+       tank and pair.
+     - serious
+     - Calibrate and run modes selected by done. The tail gate and the pair's gate bias
+       are filtered at 4 kHz and 32 kHz in run mode (1 Mohm and 40 pF, 500 kohm and
+       10 pF) and the filters are bypassed in calibrate mode. The enable moves to the pair's
+       gates, so that no switch sits in series with the tail gate. The pair's gate resistors
+       drop to 3 kohm and the varactor gate resistors to 2.5 kohm, the varactors shrink to
+       200 um2 a side. The tail stays at L 0.3 um (R4).
+     - ``model`` bench at every corner (row ``phase_noise``)
+   * - R14
+     - The frequency depends on the last 600 ns. The varactor gates (20 kohm, about 7.5 pF)
+       settle with 150 ns, so band 4 at vtune 0.6 V read 2108 MHz after enable against
+       2132.6 MHz settled, the tank bench's 12 ns segments read unsettled values, and in the
+       calibrate run the MSB trial counted 165 for a band whose settled count is 164.
+     - serious
+     - The varactor gates settle with 16 ns through 2.5 kohm, and every filtered bias node
+       is bypassed in calibrate mode. The tank and varactor benches run each vtune from its
+       operating point and check their own settling, and the model's runs do the same.
+     - ``settle`` bench (row ``settling``), rows ``tank_settled`` and
+       ``varactor_settled``; the calibrate bench's trial counts
+
+Review of the bias change
+-------------------------
+
+The change that repairs R13 and R14 was given, with the specification, to a reviewer who
+had no part in it. The cases below were found and the change was fixed before it was
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Clamps on the pair's gates, tied to vgn through the gate resistors, pull vgn to about
+       60 mV while en is low. vgn, driven by about 16 kohm in calibrate mode, then takes
+       0.4 to 0.7 us to recover, so the MSB window counts with the pair nearly off.
+     - serious
+     - A pmos switch between the filtered vgn and the gate resistors opens while en is
+       low, and the replica runs at 200 uA (about 2 kohm at vgn).
+     - ``settle`` bench (row ``settling``); rows ``function``, ``cal_spare_low``,
+       ``cal_spare_high``
+   * - R16
+     - A pmos bypass switch on each varactor gate (1 Mohm in run mode) conducts at the
+       crests of the gate's swing above vdd. At ff the gate's mean falls by up to 75 mV over
+       microseconds after done, which moves the frequency by up to 20 MHz after the search.
+     - serious
+     - No switch on the varactor gates. They are biased through a fixed 2.5 kohm, chosen
+       from noise, tank loading and settling together, so the frequency is the same in both
+       modes and the tuning gain has no slow doublet.
+     - ``model`` bench (term ``pn_varactor_gates_dbc``); ``settle`` bench
+   * - R17
+     - Power-up followed quickly by en: the 40 pF tail filter charges from the 50 uA
+       reference and vgn's filter from the replica, and neither holds its value within
+       the first count window.
+     - serious
+     - en may rise 2 us after vdd and iref (stated in the README).
+     - ``powerup`` bench (row ``bias_ready``)
+   * - R18
+     - A tail of L 0.5 um at W 150 um puts 0.42 pF on its source, which with 3.4 nH
+       resonates near 4.1 GHz with no capacitor added.
+     - minor
+     - The tail stays at L 0.3 um. With the source capacitor retuned, L 0.5 um gave only
+       5.8 to 6.4 dB of tail noise reduction, against 5 dB required.
+     - row ``tail_noise``
+   * - R19
+     - The noise budget of the change was worked at tt, band 4 and vtune 0.6 V only.
+     - minor
+     - The model bench runs at every corner, in each band that the search can choose, at
+       2.14 GHz and at the steepest tuning slope that the band uses.
+     - row ``phase_noise``
+   * - R20
+     - The vcal source's impedance is not stated. vtune must settle through the hold switch
+       and the vcal source into 100 pF.
+     - minor
+     - The README states the vcal source that the benches use and that the settling rows
+       hold for: 20 ohm, bypassed by 1 nF.
+     - rows ``vtune_settle`` and ``settling``
+   * - R21
+     - The new filter capacitors are large (50 pF of cap_cmim) and their area is not
+       stated.
+     - minor
+     - The area of the bias block's capacitors is stated in the README.
+     - README

@@ -116,6 +116,53 @@ tailnoise current trim, which stays near 1e-5 %. The tank bench idles its tail c
 after the operating point: left running, it moved the transient's time steps and
 the tank figures by up to 0.06 MHz.
 
+Phase noise from the bias nodes
+-------------------------------
+
+The first model run on the landed schematic estimated about -97 dBc/Hz at 1 MHz. The
+pair's gate bias (113 nV/rtHz at 1 MHz from the replica and its mirror, at
+-129 MHz/V), the tail current through a 4 MHz filter and the 20 kohm varactor gate
+resistors each frequency-modulated the tank. The bias network now has calibrate and
+run modes (see the design review, R13). Three further causes were found on the way:
+
+- The transmission gate between the tail's filter and its gate, about 300 ohm,
+  puts 2.2 nV/rtHz on the tail gate, about -114 dBc/Hz through the tail's gm and the
+  pushing. The enable moved to the pair's gates, and no switch is left in series with
+  the tail gate.
+- The pair's 20 kohm gate resistors give 18 nV/rtHz on each gate, about
+  -119 dBc/Hz. They are now 3 kohm, with 1 pF coupling.
+- About 44 of the 62 MHz/mA of pushing comes from the pair's own AM-to-FM, not from
+  the varactor, so the tail's own noise (40 pA/rtHz at 1 MHz, mostly flicker, at
+  L 0.3 um) stays the largest term, near -115 dBc/Hz.
+
+The stretch row (-118 dBc/Hz) is missed. Three changes toward it were simulated and
+not kept, each for a row it breaks:
+
+- Tail at L 0.5 um, W 150 um: 29.6 against 39 pA/rtHz at 1 MHz (about 2.4 dB less),
+  but with its source capacitor retuned the tail noise reduction fell to 5.8 dB at
+  fast and 6.4 dB at tt and slow, against 5 dB (row ``tail_noise``), and L 0.3 um is the
+  design review's fix R4.
+- No capacitor on the common source: pushing at slow, band 1, fell from 63 to
+  39 MHz/mA (about 4 dB on the tail's term), but the tail's least drain-source voltage
+  while oscillating fell to 133 mV against a saturation voltage of 152 mV (row
+  ``tail_saturation``). At fast the pushing did not change.
+- Varactor gates on 1 Mohm with a switch closed in calibrate mode: about 6 dB less on
+  the varactor term, but the switch rectifies the gate's swing (design review, R16).
+
+Settling after start-up and after a vtune step
+----------------------------------------------
+
+The model's first table stepped vtune by 0.4 V within one transient, and the
+frequency still moved 1 MHz over a 14 ns window 40 ns after each step: the varactor
+gates settle with about 16 ns, and a 0.4 V step couples about 0.12 V onto them. The
+tables now run one transient for each vtune and step only the bank, which settles in
+30 ns. At the slow corner the frequency also moved 0.7 MHz within the first window,
+60 ns after start-up: the pair's gates shift as the swing builds and vgn recovers with
+about 25 ns. The first window now opens 110 ns after start-up, and the model's single
+points are measured from 90 to 120 ns. With the replica at 100 uA, vgn recovered from
+the pair's gate charge at enable with about 70 ns at slow; the replica now runs at
+200 uA.
+
 Bench traps
 -----------
 
@@ -124,4 +171,8 @@ The tank bench first drove vtune through 100 ohm, and vtune had not settled
 bench's loop filter output is now 20 ohm. ngspice refuses ``td`` on a current PWL,
 so the start-up noise writes its delay into each time point. numpy 2 no longer has
 ``trapz``, which stopped the calibrate post script after its first run, so power is
-integrated with ``trapezoid``.
+integrated with ``trapezoid``. A ``.noise`` run over a single frequency leaves one
+plot (no integrated-noise plot), so the model reads each density from the current plot
+right after its run. The frequency from a transient depends on the time step: band 4
+at tt read 2134.5 MHz at 5 ps, 2136.7 MHz at 2.5 ps and 2128.8 MHz at 10 ps, so every
+bench keeps 5 ps and its frequencies carry about 0.1 % of numerical error.

@@ -5,13 +5,18 @@ from pathlib import Path
 
 import numpy as np
 
-from hyalo.measure import MeasurementError, crossings, frequency, print_figure, read_wrdata
+from hyalo.measure import MeasurementError, count_edges, crossings, frequency, print_figure, read_wrdata
 
 CARRIER_MHZ = 2140.0
 HOLD_END = 1.45e-6
 LOW_WINDOW = (1.49e-6, 1.518e-6)
 HIGH_WINDOW = (1.56e-6, 1.588e-6)
-COLUMNS = ["v(lo_p)", "v(done)", "v(en)", "v(vtune)", "v(band0)", "v(band1)", "v(band2)", "i(vdd)"]
+COLUMNS = ["v(lo_p)", "v(done)", "v(en)", "v(vtune)", "v(band0)", "v(band1)", "v(band2)", "i(vdd)", "v(div_out)"]
+REFERENCE_PERIOD = 1 / 26e6
+# the msb is set one reference cycle before the first window; each trial takes ten cycles,
+# eight of them counting
+WINDOW_CYCLES = 8
+TRIAL_CYCLES = 10
 
 
 def first_rise(time, signal, level, what):
@@ -19,6 +24,24 @@ def first_rise(time, signal, level, what):
     if not len(edges):
         raise MeasurementError(f"{what} never rises")
     return edges[0]
+
+
+def trials(data, enabled, vdd):
+    """Band and count of each trial, counting the divider's rising edges in each window as the logic does."""
+    time = data["time"]
+    msb = crossings(time, data["v(band2)"], vdd / 2, "rising")
+    msb = msb[msb > enabled]
+    if not len(msb):
+        raise MeasurementError("the msb is never set")
+    results = []
+    for trial in range(3):
+        opens = msb[0] + (1 + trial * TRIAL_CYCLES) * REFERENCE_PERIOD
+        closes = opens + WINDOW_CYCLES * REFERENCE_PERIOD
+        sample = np.searchsorted(time, opens + 1e-9)
+        band = sum(int(data[f"v(band{bit})"][sample] > vdd / 2) << bit for bit in range(3))
+        count = count_edges(time, data["v(div_out)"], [(opens, closes)], vdd / 2)[0]
+        results.append((band, count))
+    return results
 
 
 def tuned_frequency(data, window, tune):
@@ -40,6 +63,10 @@ def main():
     enabled = first_rise(time, data["v(en)"], vdd / 2, "en")
     done = first_rise(time, data["v(done)"], vdd / 2, "done")
     print_figure("cal_time_us", (done - enabled) * 1e6)
+    for trial, (band, count) in enumerate(trials(data, enabled, vdd), 1):
+        print(f"trial {trial}: band {band} counted {count}")
+        print_figure(f"trial{trial}_band", band)
+        print_figure(f"trial{trial}_count", count)
     if done + 30e-9 > HOLD_END:
         raise MeasurementError(f"done at {done * 1e6:.3f} us leaves no window before the charge pump returns")
 

@@ -216,8 +216,13 @@ def test_tank_log_missing(tank_nominal, tmp_path, monkeypatch, capsys):
 # calibrate
 
 EN_RISE = 10e-9
-DONE_RISE = 0.9e-6
-BAND_STEPS = [(0.3e-6, 4), (0.5e-6, 6), (0.7e-6, 7), (0.85e-6, 6)]
+DONE_RISE = 1.4e-6
+REFERENCE = 1 / 26e6
+MSB_SET = 0.25e-6
+# msb kept, bit 1 cleared, bit 0 kept, as the search steps a reference cycle before each window
+BAND_STEPS = [(MSB_SET, 4), (MSB_SET + 10 * REFERENCE, 6), (MSB_SET + 20 * REFERENCE, 5)]
+# divided clock in each trial's window, MHz
+DIVIDED = [535.0, 520.0, 527.5]
 
 
 def square_corners(segments, transition=30e-12):
@@ -233,14 +238,22 @@ def square_corners(segments, transition=30e-12):
     return np.array(corners), np.array(levels)
 
 
+def window(trial):
+    opens = MSB_SET + (1 + 10 * trial) * REFERENCE
+    return opens, opens + 8 * REFERENCE
+
+
 def write_calibrate(folder, low, high, calibrated=2141.5, done=True):
     lo_corners, lo_levels = square_corners([(EN_RISE + 1e-9, DONE_RISE, 2300.0), (DONE_RISE, 1.455e-6, calibrated),
                                             (1.455e-6, 1.525e-6, low), (1.525e-6, 1.59e-6, high)])
+    # the divided clock runs at each trial's rate from just before its window to just after
+    div_corners, div_levels = square_corners([(window(trial)[0] - 3e-9, window(trial)[1] + 3e-9, megahertz)
+                                              for trial, megahertz in enumerate(DIVIDED)])
     tune_corners = [0.0, 1.45e-6, 1.455e-6, 1.52e-6, 1.525e-6, 1.59e-6]
     tune_levels = [0.6, 0.6, 0.2, 0.2, 1.0, 1.0]
     step_times = [EN_RISE, DONE_RISE, DONE_RISE + 10e-9] + [when for when, _ in BAND_STEPS]
     steps = np.concatenate([[when, when + 100e-12] for when in step_times])
-    time = written(np.concatenate([np.arange(0.0, 1.59e-6 + 1e-12, 1e-9), lo_corners, tune_corners, steps]))
+    time = written(np.concatenate([np.arange(0.0, 1.59e-6 + 1e-12, 1e-9), lo_corners, div_corners, tune_corners, steps]))
 
     columns = {
         "v(lo_p)": np.interp(time, lo_corners, lo_levels),
@@ -254,14 +267,15 @@ def write_calibrate(folder, low, high, calibrated=2141.5, done=True):
     for bit in range(3):
         columns[f"v(band{bit})"] = VDD * ((band >> bit) & 1)
     columns["i(vdd)"] = ramp(time, DONE_RISE + 10e-9, 100e-12, -3.5e-3, -3.0e-3)
+    columns["v(div_out)"] = np.interp(time, div_corners, div_levels)
     write_wrdata(folder / "calibrate.txt", time, columns)
     return folder
 
 
 def test_calibrate_figures(tmp_path, monkeypatch, capsys):
     _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5), monkeypatch, capsys)
-    assert found["cal_time_us"] == pytest.approx(0.89, abs=1e-5)
-    assert found["band"] == 6
+    assert found["cal_time_us"] == pytest.approx(1.39, abs=1e-5)
+    assert found["band"] == 5
     assert found["f_cal_mhz"] == pytest.approx(2141.5, abs=0.01)
     assert found["vtune_cal_v"] == pytest.approx(0.6, abs=1e-6)
     assert found["power_mw"] == pytest.approx(3.6, rel=1e-3)
@@ -271,6 +285,31 @@ def test_calibrate_figures(tmp_path, monkeypatch, capsys):
     assert found["spare_low_mhz"] == pytest.approx(72.0, abs=0.01)
     assert found["spare_high_mhz"] == pytest.approx(86.5, abs=0.01)
     assert found["lo_ok"] == 1
+
+
+def test_calibrate_trials(tmp_path, monkeypatch, capsys):
+    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5), monkeypatch, capsys)
+    assert [found[f"trial{trial}_band"] for trial in (1, 2, 3)] == [4, 6, 5]
+    for trial, megahertz in enumerate(DIVIDED, 1):
+        # eight reference cycles of the divided clock, edges every 1/f from 3 ns before the window
+        opens, closes = window(trial - 1)
+        edges = opens - 3e-9 + np.arange(1000) / (megahertz * 1e6)
+        expected = np.count_nonzero((edges >= opens) & (edges < closes))
+        assert found[f"trial{trial}_count"] == expected
+        assert abs(expected - megahertz * 1e6 * 8 * REFERENCE) < 1
+
+
+def test_calibrate_no_msb(tmp_path, monkeypatch, capsys):
+    write_calibrate(tmp_path, 2068.0, 2226.5)
+    data = (tmp_path / "calibrate.txt").read_text().splitlines()
+    names = data[0].split()
+    column = names.index("v(band2)")
+    rows = [line.split() for line in data[1:]]
+    for row in rows:
+        row[column] = "0.00000000e+00"
+    (tmp_path / "calibrate.txt").write_text("\n".join([data[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasurementError, match="msb is never set"):
+        run(calibrate_post, tmp_path, monkeypatch, capsys)
 
 
 def test_calibrate_high_end_short(tmp_path, monkeypatch, capsys):

@@ -1,0 +1,497 @@
+"""Phase-noise model of HYALO at one corner, from block simulations that it runs itself.
+
+The frequency of every band at vtune 0.2, 0.6 and 1.0 V comes from three transients of
+the analog top in calibrate mode, one for each vtune, each stepping through the bands.
+Calibrate mode settles fastest, and its frequencies are those of run mode, since no
+bias filter resistor carries DC current. The bands that the search can choose at this
+corner are then simulated near 2.14 GHz: their tuning slope from runs at the vtune of
+2125, 2140 and 2155 MHz,
+and the frequency's sensitivity to the pair's gate bias, the tail gate and the tail
+current from runs with a small current injected into each. A run-mode .noise at the
+same point gives each node's density at 1 MHz, the tail device's own noise from a lone
+kit device at the tail's voltages, and the tank's loss, Q and noise factor.
+
+L(1 MHz) is the power sum of Leeson's term for the tank and the FM term
+(K d)^2 / (2 fm^2) of each node. It is an estimate: ngspice has no periodic noise
+analysis, so the pair's noise factor comes from its devices' thermal noise at the
+operating point and the tail's noise at twice the carrier from .noise.
+"""
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from hyalo.measure import MeasurementError, amplitude, frequency, print_figure, read_wrdata, worst
+from hyalo.phase_noise import BOLTZMANN, fm_term, leeson, power_sum, sensitivities
+
+OFFSET = 1e6
+CARRIER_MHZ = 2140.0
+SPARE_MHZ = 15.0
+TARGET_WORD = 165
+COUNT_MHZ = 13.0
+TUNES = (0.2, 0.6, 1.0)
+BANDS = range(8)
+
+# table transients: a segment per band, the first one longer for start-up
+START = 110e-9
+SETTLE = 30e-9
+WINDOW = 14e-9
+MAX_DRIFT_MHZ = 0.5
+
+# runs from the operating point, one per vtune or perturbation
+POINT_STOP = 120e-9
+POINT_WINDOW = (90e-9, 120e-9)
+
+# injected currents: into vgn, into the tail gate and into the common source
+PERTURBATIONS = {"vgn": 5e-6, "tail_gate": 3e-6, "common": 50e-6}
+
+# lone kit devices of the core's sizes, biased at the core's node voltages
+PAIR_NMOS = "sg13_lv_nmos w=64u l=0.13u ng=8"
+PAIR_PMOS = "sg13_lv_pmos w=150u l=0.13u ng=15"
+TAIL = "sg13_lv_nmos w=150u l=0.3u ng=15"
+
+# a switching pair hands the tail's noise near twice the carrier to the tank through
+# the fundamental of a square wave, (2 / pi)^2 of its power
+TAIL_CONVERSION = (2 / math.pi) ** 2
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+TROUBLE = re.compile(r"error|timestep too small|singular matrix|cannot|aborted|not found|no such", re.I)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+class Corner:
+    def __init__(self):
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"):
+            if not os.environ.get(key):
+                raise MeasurementError(f"{key} is not set")
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        self.pdk = os.environ["PDK_ROOT"]
+        self.root = Path.cwd()
+
+
+def simulate(corner, name, text, outputs=()):
+    """Run one deck in its own folder; return its log. Any error or missing output fails."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    models = f"{corner.pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck"]
+                                                 + [f"osdi {models}/{one}" for one in OSDI]) + "\n")
+    (folder / "run.sp").write_text(text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    trouble = [line.strip() for line in log.splitlines() if TROUBLE.search(line) and "warning" not in line.lower()]
+    if result.returncode or trouble:
+        raise MeasurementError(f"{name}: ngspice exit {result.returncode}: {'; '.join(trouble[:3])}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise MeasurementError(f"{name}: ngspice wrote no {output}")
+    return folder, log
+
+
+def figures(log, names):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in names:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"unparsed figure line: {line.strip()}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"log lacks {missing}")
+    return found
+
+
+def fixture(corner, done, tune, bands, extra=""):
+    """The analog top with its bench around it; tune and bands[k] are source values or pwl()."""
+    lines = [
+        "hyalo model fixture",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {corner.root}/circuit/hyalo.sp",
+        f".include {corner.pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        f".include {corner.root}/bench/lo_load.sp",
+        f".include {corner.root}/bench/tank_noise.sp",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 50u",
+        "ven en_src 0 {vdd}",
+        "ren en_src en 1k",
+        f"vdone done 0 {corner.vdd if done else 0}",
+        "vhold hold 0 0",
+        "vdiv_en div_en 0 0",
+        "vcal_src vcal_s 0 0.6",
+        "rcal vcal_s vcal 20",
+        "* loop filter output, 20 ohm and 20 pF",
+        f"vtune_src vtune_s 0 {tune}",
+        "rtune vtune_s vtune 20",
+        "ctune vtune 0 20p",
+    ]
+    for bit in range(3):
+        lines += [f"vband{bit} band{bit}_s 0 {bands[bit]}", f"xband{bit} band{bit} band{bit}_s vdd 0 sg13g2_buf_1"]
+    lines += [
+        "xdiv_load div_cell div_out vdd 0 sg13g2_buf_1",
+        "xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done hyalo",
+        "xload lo_p lo_n 0 lo_load",
+        extra,
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def bit_levels(band, vdd):
+    return [vdd * ((band >> bit) & 1) for bit in range(3)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def segment_times(index):
+    """Start, window open and window close of a table segment."""
+    if index == 0:
+        return 0.0, START, START + WINDOW
+    start = START + WINDOW + (index - 1) * (SETTLE + WINDOW)
+    return start, start + SETTLE, start + SETTLE + WINDOW
+
+
+def run_table(corner, tune):
+    """One transient at one vtune through the eight bands; {band: (MHz, drift MHz, amplitude V)}.
+
+    vtune stays put within a run, because the varactor gates take about 80 ns to
+    follow a step of 0.4 V to within 0.3 MHz, while a band switch settles in 30 ns.
+    """
+    ramp = 100e-12
+    bit_points = [[] for _ in range(3)]
+    for band in BANDS:
+        start = segment_times(band)[0]
+        levels = bit_levels(band, corner.vdd)
+        for bit in range(3):
+            if band:
+                bit_points[bit].append((start, bit_points[bit][-1][1]))
+            bit_points[bit].append((start + ramp, levels[bit]))
+    stop = segment_times(BANDS[-1])[2]
+    name = f"table_{int(round(tune * 10)):02d}"
+    extra = "xnoise xdut.tank_p xdut.tank_n tank_noise delay=1n\n" + "\n".join([
+        ".control",
+        "save v(xdut.tank_p) v(xdut.tank_n)",
+        f"tran 5p {stop:.6g} 0 5p",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata table.txt v(xdut.tank_p) v(xdut.tank_n)",
+        ".endc", ".end"])
+    text = fixture(corner, False, f"{tune:.6g}", [pwl(points) for points in bit_points], extra)
+    folder, _ = simulate(corner, name, text, ["table.txt"])
+    data = read_wrdata(folder / "table.txt", ["v(xdut.tank_p)", "v(xdut.tank_n)"])
+    time = data["time"]
+    differential = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
+    results = {}
+    for band in BANDS:
+        _, begin, end = segment_times(band)
+        middle = (begin + end) / 2
+        first = frequency(time, differential, begin, middle) / 1e6
+        second = frequency(time, differential, middle, end) / 1e6
+        results[band] = (frequency(time, differential, begin, end) / 1e6, second - first,
+                         amplitude(time, differential, begin, end))
+    return results
+
+
+def point_deck(corner, band, tune, injections):
+    sources = "\n".join(f"i{node} 0 {target} dc {current:.6g}" for node, (target, current) in injections.items())
+    extra = "\n".join([
+        "xnoise xdut.tank_p xdut.tank_n tank_noise delay=1n",
+        sources,
+        ".control",
+        "save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.gate_n1) v(xdut.xcore.gate_n2) v(xdut.tail_gate)",
+        f"tran 5p {POINT_STOP:.6g} 0 5p",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata point.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.gate_n1) v(xdut.xcore.gate_n2) v(xdut.tail_gate)",
+        ".endc", ".end"])
+    return fixture(corner, False, f"{tune:.6g}", bit_levels(band, corner.vdd), extra)
+
+
+INJECTION_NODES = {"vgn": "xdut.vgn", "tail_gate": "xdut.tail_gate", "common": "xdut.xcore.common"}
+
+
+def run_point(corner, name, band, tune, perturbation=None):
+    """A settled point from the operating point: frequency, amplitude and the bias nodes' means."""
+    injections = {}
+    if perturbation:
+        injections[perturbation] = (INJECTION_NODES[perturbation], PERTURBATIONS[perturbation])
+    folder, _ = simulate(corner, name, point_deck(corner, band, tune, injections), ["point.txt"])
+    columns = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.xcore.gate_n1)", "v(xdut.xcore.gate_n2)", "v(xdut.tail_gate)"]
+    data = read_wrdata(folder / "point.txt", columns)
+    time = data["time"]
+    differential = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
+    begin, end = POINT_WINDOW
+    middle = (begin + end) / 2
+    drift = (frequency(time, differential, middle, end) - frequency(time, differential, begin, middle)) / 1e6
+    if not abs(drift) <= MAX_DRIFT_MHZ:
+        raise MeasurementError(f"{name}: frequency still moves {drift:.2f} MHz within its window")
+    inside = (time >= begin) & (time <= end)
+    return {
+        "mhz": frequency(time, differential, begin, end) / 1e6,
+        "amplitude": amplitude(time, differential, begin, end),
+        "pair_gates": float(np.mean(data["v(xdut.xcore.gate_n1)"][inside] + data["v(xdut.xcore.gate_n2)"][inside]) / 2),
+        "tail_gate": float(np.mean(data["v(xdut.tail_gate)"][inside])),
+        "common": PERTURBATIONS["common"] if perturbation == "common" else 0.0,
+    }
+
+
+def crossing_tune(points, target_mhz):
+    """vtune at which a band reaches target_mhz, on the quadratic through its three table points."""
+    tunes = np.array(TUNES)
+    values = np.array([points[tune] for tune in TUNES]) - target_mhz
+    roots = np.roots(np.polyfit(tunes, values, 2))
+    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and TUNES[0] <= root.real <= TUNES[-1]]
+    if len(inside) != 1:
+        raise MeasurementError(f"no single vtune reaches {target_mhz} MHz: {roots}")
+    return float(inside[0])
+
+
+def candidate_bands(table):
+    """Bands that the search can choose here, with a count one edge either way of f / 13 MHz.
+
+    Band b is chosen when its count reaches T and the next band's count does not. A
+    count can reach T when f exceeds 13 (T - 1) MHz, and can fall short when f is
+    below 13 T MHz.
+    """
+    at_vcal = {band: table[band, 0.6][0] for band in BANDS}
+    chosen = []
+    for band in BANDS:
+        reaches = at_vcal[band] > COUNT_MHZ * (TARGET_WORD - 1)
+        next_below = band == BANDS[-1] or at_vcal[band + 1] < COUNT_MHZ * TARGET_WORD
+        covers = table[band, 0.2][0] <= CARRIER_MHZ - SPARE_MHZ and table[band, 1.0][0] >= CARRIER_MHZ + SPARE_MHZ
+        if reaches and next_below and covers:
+            chosen.append(band)
+    if not chosen:
+        raise MeasurementError(f"no band can be calibrated to {CARRIER_MHZ} MHz with {SPARE_MHZ} MHz spare")
+    return chosen
+
+
+NOISE_NODES = {"tail_gate": "xdut.tail_gate", "pair_gates": "pair_gates", "varactor_gates": "varactor_gates",
+               "vgn": "xdut.vgn"}
+
+
+def noise_deck(corner, band, tune, f0):
+    """Run mode at the operating point: node densities at 1 MHz, the devices' noise near f0 and 2 f0, the tank's admittance."""
+    lone = "\n".join([
+        "* lone kit devices at the core's voltages",
+        "vln_d ln_d 0 0", "vln_g ln_g 0 dc 0 ac 1", "vln_s ln_s 0 0", "vln_sense ln_d ln_dd 0",
+        f"xln ln_dd ln_g ln_s 0 {PAIR_NMOS}", "hln ln_out 0 vln_sense 1",
+        "vlp_d lp_d 0 0", "vlp_g lp_g 0 dc 0 ac 1", "vlp_sense lp_d lp_dd 0",
+        f"xlp lp_dd lp_g vdd vdd {PAIR_PMOS}", "hlp lp_out 0 vlp_sense 1",
+        "vlt_d lt_d 0 0", "vlt_g lt_g 0 dc 0 ac 1", "vlt_s lt_s 0 0", "vlt_sense lt_d lt_dd 0",
+        f"xlt lt_dd lt_g lt_s 0 {TAIL}", "hlt lt_out 0 vlt_sense 1",
+    ])
+    probes = "\n".join([
+        "* common modes of the gate pairs",
+        "epair pair_gates 0 value={(v(xdut.xcore.gate_n1) + v(xdut.xcore.gate_n2)) / 2}",
+        "evaractor varactor_gates 0 value={(v(xdut.xcore.gate_v1) + v(xdut.xcore.gate_v2)) / 2}",
+        "* differential probe of the tank and a common-source probe",
+        "itank xdut.tank_n xdut.tank_p dc 0 ac 0",
+    ])
+    tail_copy = "\n".join([
+        "* the tail alone near twice the carrier, as the tailnoise bench holds it: a second core",
+        "* and bias with the pair's gates at vss and the common source held at the first one's voltage",
+        "itn_ref vdd tn_iref 50u",
+        "xtn_bias vdd 0 tn_iref en done tn_tail_gate tn_vgn bias",
+        "vtn_off tn_off 0 0",
+        "vtn_offn tn_offn 0 {vdd}",
+        "xtn_core vdd 0 tn_tank_p tn_tank_n vtune tn_off tn_off tn_off tn_offn tn_offn tn_offn 0 0 tn_tail_gate tn_tail_source core",
+        "xtn_tank tn_tank_p tn_tank_n 0 tank_coil",
+        "xtn_degen tn_tail_source 0 0 tail_coil",
+        "vtn_common xtn_core.common 0 dc 0.3 ac 1",
+        "htn_sense tn_out 0 vtn_common 1",
+    ])
+    f2 = 2 * f0
+    control = [
+        ".options sparse",
+        ".control",
+        "op",
+        "let vgate_n = v(xdut.xcore.gate_n1)",
+        "let vtank_p = v(xdut.tank_p)",
+        "let vtank_n = v(xdut.tank_n)",
+        "let vcommon = v(xdut.xcore.common)",
+        "let vtail_gate = v(xdut.tail_gate)",
+        "let vtail_source = v(xdut.tail_source)",
+        "alter vtn_common dc = vcommon",
+        "alter vln_d dc = vtank_p", "alter vln_g dc = vgate_n", "alter vln_s dc = vcommon",
+        "alter vlp_d dc = vtank_p", "alter vlp_g dc = vtank_n",
+        "alter vlt_d dc = vcommon", "alter vlt_g dc = vtail_gate", "alter vlt_s dc = vtail_source",
+        "op",
+        "let gm_n = @n.xln.nsg13_lv_nmos[gm]",
+        "let gm_p = @n.xlp.nsg13_lv_pmos[gm]",
+        "let gm_tail = @n.xlt.nsg13_lv_nmos[gm]",
+        "let id_tail = i(vlt_sense)",
+        "echo \"gm_n = $&gm_n\"",
+        "echo \"gm_p = $&gm_p\"",
+        "echo \"gm_tail = $&gm_tail\"",
+        "echo \"id_tail = $&id_tail\"",
+    ]
+    # a single-point noise run leaves its spectrum as the current plot
+    runs = [("tail_gate", "v(xdut.tail_gate)", "vtune_src", OFFSET),
+            ("pair_gates", "v(pair_gates)", "vtune_src", OFFSET),
+            ("varactor_gates", "v(varactor_gates)", "vtune_src", OFFSET),
+            ("vgn", "v(xdut.vgn)", "vtune_src", OFFSET),
+            ("tail_device", "v(lt_out)", "vlt_g", OFFSET),
+            ("nmos_f0", "v(ln_out)", "vln_g", f0),
+            ("pmos_f0", "v(lp_out)", "vlp_g", f0),
+            ("tail_2f0", "v(tn_out)", "vtn_common", f2)]
+    for label, output, source, at in runs:
+        control += [f"noise {output} {source} lin 1 {at:.9g} {at:.9g}",
+                    "let density = onoise_spectrum",
+                    f"echo \"density_{label} = $&density\""]
+    control += [
+        "* tank admittance near f0",
+        "alter @vtune_src[acmag] = 0",
+        "alter @itank[acmag] = 1",
+        f"ac lin 201 {0.9 * f0:.9g} {1.1 * f0:.9g}",
+        "let admittance = 1 / (v(xdut.tank_p) - v(xdut.tank_n))",
+        "let susceptance = imag(admittance)",
+        "let conductance = real(admittance)",
+        "let coupling = real(v(xdut.xcore.gate_n2) / v(xdut.tank_p))",
+        "meas ac f_zero when susceptance = 0",
+        "meas ac g_total find conductance at = f_zero",
+        "meas ac coupling_f0 find coupling at = f_zero",
+        "let slope = deriv(susceptance) / (2 * pi)",
+        "meas ac db_dw find slope at = f_zero",
+        "echo \"f_small_signal = $&f_zero\"",
+        "echo \"g_total = $&g_total\"",
+        "echo \"coupling = $&coupling_f0\"",
+        "echo \"db_dw = $&db_dw\"",
+        ".endc", ".end",
+    ]
+    extra = "\n".join([lone, probes, tail_copy] + control)
+    # vtune_src needs an ac value to act as the noise runs' nominal input; its density is not used
+    text = fixture(corner, True, f"dc {tune:.6g} ac 1", bit_levels(band, corner.vdd), extra)
+    return text
+
+
+NOISE_FIGURES = ["gm_n", "gm_p", "gm_tail", "id_tail", "f_small_signal", "g_total", "coupling", "db_dw",
+                 "density_tail_gate", "density_pair_gates", "density_varactor_gates",
+                 "density_vgn", "density_tail_device", "density_nmos_f0", "density_pmos_f0", "density_tail_2f0"]
+
+
+def band_terms(corner, band, table):
+    """Every term at 1 MHz for one band at 2.14 GHz, in dBc/Hz, with the quantities behind them."""
+    points = {tune: table[band, tune][0] for tune in TUNES}
+    tunes = {mhz: crossing_tune(points, mhz) for mhz in (CARRIER_MHZ - SPARE_MHZ, CARRIER_MHZ, CARRIER_MHZ + SPARE_MHZ)}
+
+    jobs = {f"tune_{mhz:.0f}": (tune, None) for mhz, tune in tunes.items()}
+    jobs.update({f"push_{name}": (tunes[CARRIER_MHZ], name) for name in PERTURBATIONS})
+    with ThreadPoolExecutor(2) as pool:
+        futures = {label: pool.submit(run_point, corner, f"band{band}_{label}", band, tune, perturbation)
+                   for label, (tune, perturbation) in jobs.items()}
+        runs = {label: future.result() for label, future in futures.items()}
+
+    # steepest slope that the band can use, over 2125 to 2155 MHz
+    ordered = sorted(tunes.values())
+    mhz = [runs[f"tune_{key:.0f}"]["mhz"] for key in sorted(tunes, key=tunes.get)]
+    slopes = [(mhz[index + 1] - mhz[index]) / (ordered[index + 1] - ordered[index]) for index in range(2)]
+    tuning_slope = max(slopes, key=abs) * 1e6
+
+    # partial sensitivities of frequency to the pair's gates, the tail gate and the tail current
+    base = runs[f"tune_{CARRIER_MHZ:.0f}"]
+    names = ["pair_gates", "tail_gate", "common"]
+    changes = [[runs[f"push_{perturbation}"][name] - base[name] for name in names] for perturbation in PERTURBATIONS]
+    shifts = [(runs[f"push_{perturbation}"]["mhz"] - base["mhz"]) * 1e6 for perturbation in PERTURBATIONS]
+    k_pair, k_tail_gate, k_common = sensitivities(changes, shifts)
+
+    # run-mode noise and the tank at the same point
+    folder, log = simulate(corner, f"band{band}_noise", noise_deck(corner, band, tunes[CARRIER_MHZ], base["mhz"] * 1e6))
+    values = figures(log, NOISE_FIGURES)
+    f0 = base["mhz"] * 1e6
+    g_negative = (values["gm_p"] + values["gm_n"] * values["coupling"]) / 2
+    g_loss = values["g_total"] + g_negative
+    if not g_loss > 0:
+        raise MeasurementError(f"band {band}: tank loss {g_loss:.3g} S is not positive")
+    rp = 1 / g_loss
+    capacitance = values["db_dw"] / 2
+    q = 2 * math.pi * values["f_small_signal"] * capacitance / g_loss
+    thermal = 4 * BOLTZMANN * corner.kelvin
+    gamma_n = values["density_nmos_f0"] ** 2 / (thermal * values["gm_n"])
+    gamma_p = values["density_pmos_f0"] ** 2 / (thermal * values["gm_p"])
+    tail_2f0 = values["density_tail_2f0"] ** 2
+    noise_factor = 1 + (gamma_n + gamma_p) / 2 + TAIL_CONVERSION * tail_2f0 * rp / thermal
+
+    # the injected current adds to the pair's current, so the tail's own noise acts with the opposite sign;
+    # the sign drops out of the squared term
+    terms = {
+        "tank": leeson(OFFSET, f0, rp, base["amplitude"], q, noise_factor, corner.kelvin),
+        "tail_device": fm_term(OFFSET, values["density_tail_device"], k_common),
+        "tail_gate": fm_term(OFFSET, values["density_tail_gate"], k_tail_gate),
+        "pair_gates": fm_term(OFFSET, values["density_pair_gates"], k_pair),
+        "varactor_gates": fm_term(OFFSET, values["density_varactor_gates"], tuning_slope),
+    }
+    details = {
+        "vtune_v": tunes[CARRIER_MHZ], "f0_mhz": base["mhz"], "amplitude_v": base["amplitude"], "rp_ohm": rp, "q": q,
+        "noise_factor": noise_factor, "tuning_slope_mhz_per_v": tuning_slope / 1e6,
+        "k_pair_gates_mhz_per_v": k_pair / 1e6, "k_tail_gate_mhz_per_v": k_tail_gate / 1e6,
+        "k_tail_current_mhz_per_ma": k_common / 1e9,
+        "tail_device_pa": values["density_tail_device"] * 1e12,
+        "tail_gate_nv": values["density_tail_gate"] * 1e9, "pair_gates_nv": values["density_pair_gates"] * 1e9,
+        "varactor_gates_nv": values["density_varactor_gates"] * 1e9, "vgn_nv": values["density_vgn"] * 1e9,
+    }
+    return terms, details
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    corner = Corner()
+    cpu_start = children_cpu()
+
+    # table, one run for each vtune, all three at once
+    with ThreadPoolExecutor(len(TUNES)) as pool:
+        runs = {tune: pool.submit(run_table, corner, tune) for tune in TUNES}
+        table = {(band, tune): value for tune, run in runs.items() for band, value in run.result().items()}
+    drift = max(abs(value[1]) for value in table.values())
+    if not drift <= MAX_DRIFT_MHZ:
+        raise MeasurementError(f"the table's frequency still moves {drift:.2f} MHz within a window")
+    for band in BANDS:
+        for tune in TUNES:
+            print_figure(f"f_band{band}_{int(round(tune * 10)):02d}_mhz", table[band, tune][0])
+    print_figure("table_drift_mhz", drift)
+
+    # phase noise of each band the search can choose
+    results = {}
+    for band in candidate_bands(table):
+        terms, details = band_terms(corner, band, table)
+        total = power_sum(list(terms.values()))
+        results[band] = (total, terms, details)
+        print(f"band {band}: " + ", ".join(f"{name} {value:.1f}" for name, value in terms.items())
+              + f", total {total:.1f} dBc/Hz")
+        print("  " + ", ".join(f"{name} {value:.4g}" for name, value in details.items()))
+
+    label, total = worst({f"band {band}": value[0] for band, value in results.items()}, "max")
+    band = int(label.split()[1])
+    print(f"worst at {label}")
+    print_figure("pn_band", band)
+    for name, value in results[band][1].items():
+        print_figure(f"pn_{name}_dbc", value)
+    for name, value in results[band][2].items():
+        print_figure(name, value)
+    print_figure("pn_1mhz_dbc", total)
+    print_figure("cpu_minutes", (children_cpu() - cpu_start) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"model: {error}")

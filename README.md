@@ -8,36 +8,38 @@ HYALO is a self-calibrating LC VCO for the WCDMA receive LO (2.11 to 2.17 GHz) o
         +------+------+
         |  pmos pair  |  direct cross-coupling           vcal --[hold]-- vtune (varactor wells, <= 100 pF)
  tank_p +-----+-------+ tank_n
-        | 3 nH, Q 15  |--- varactors (gates at vdd through rppd, coupled through cap_cmim)
+        | 3 nH, Q 15  |--- varactors (gates at vdd through 2.5 kohm, coupled through cap_cmim)
         |             |--- bank: 3 bits of cap_cmim + sg13_lv switch
-        |  nmos pair  |  cross-coupled through cap_cmim, gates at vgn (replica bias)
-        +------+------+ common (2 pF)
+        |  nmos pair  |  cross-coupled through cap_cmim, gates through 3 kohm, clamped to vss while en is low
+        +------+------+ common (2 pF)                          ^ vgn: replica 200 uA, 500 kohm / 10 pF, bypassed while done is low
                |                                     tank --C--> CML buffer --C--> self-biased
-         tail nmos <-- switch <-- 2 kohm / 10 pF <-- 1:30 <-- iref 50 uA          inverters --> lo_p, lo_n
+         tail nmos <-- 1 Mohm / 40 pF (bypassed while done is low) <-- 1:30 <-- iref   inverters --> lo_p, lo_n
                |                                                                          |
          3.4 nH, Q 10 (+0.22 pF: 4.28 GHz)                                           TSPC /4 (div_en)
-               |                band[2:0], hold, div_en       +----------------+          |
+               |            band[2:0], hold, div_en, done     +----------------+          |
               vss   <-----------------------------------------| band_select.sv |<---------+
                                                               |                |<-- ref_clk 26 MHz
                                                               +----------------+<-- target[7:0], en
 ```
+
+The bias network has two modes, set by done. In calibrate mode (done low, which includes the time while en is low) a switch bypasses the series resistor of each bias filter, so the tail gate and the pair's gate bias settle within tens of nanoseconds of enable, of a band switch and of vtune's step to vcal. In run mode (done high) the switches open, and the tail gate and the pair's gate bias are filtered at about 4 kHz and 32 kHz, far below the 1 MHz offset. No filter resistor carries DC current, so the frequency is the same in both modes. The enable clamps the pair's gates, not the tail's, so the tail gate keeps its bias and its filter while en is low.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
-| en | input | enable. A rising edge starts calibration, and a low level resets the logic and stops the tail, buffer and divider |
+| en | input | enable. A rising edge starts calibration, and a low level resets the logic and stops the pair, tail, buffer and divider. en may rise 2 us after vdd and iref, when the bias filters have charged |
 | iref | input | 50 uA reference current sourced into the pin |
 | vtune | input | tuning voltage from the PLL loop filter, 0.2 to 1.0 V, at most 100 pF on the pin |
-| vcal | input | 0.6 V reference, tied to vtune during calibration |
+| vcal | input | 0.6 V reference, tied to vtune during calibration; the benches drive it through 20 ohm bypassed by 1 nF |
 | ref_clk | input | 26 MHz reference clock |
 | target[7:0] | input | target count word, 165 for 2.14 GHz |
 | lo_p, lo_n | output | rail-to-rail LO at the carrier |
 | done | output | calibration finished |
 | band[2:0] | output | chosen band |
 
-Frequency rises with vtune. One count of the target word is 13 MHz. The chosen band is the one with most capacitance whose count at vcal is at least the target. The LO drivers have no enable of their own, so their self-biased inverters draw about 0.5 mA (tt) while en is low.
+Frequency rises with vtune. One count of the target word is 13 MHz. The chosen band is the one with most capacitance whose count at vcal is at least the target. While en is low the LO drivers' self-biased inverters draw about 0.5 mA (tt), since they have no enable of their own, and the bias network's mirror and replica draw about 0.4 mA, so the IP draws about 1.0 mA from vdd with en low (tt, operating point).
 
 ## Results
 
