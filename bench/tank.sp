@@ -27,9 +27,11 @@ xcell1 band1 b1_src vdd 0 sg13g2_buf_1
 xcell2 band2 b2_src vdd 0 sg13g2_buf_1
 vhold hold 0 0
 vdiv_en div_en 0 0
+* calibrate mode, so that the bias filters are bypassed
+vdone done 0 0
 xdiv_load div_cell div_out vdd 0 sg13g2_buf_1
 
-xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out hyalo
+xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done hyalo
 xload lo_p lo_n 0 lo_load
 xnoise xdut.tank_p xdut.tank_n tank_noise
 xtail_copy xdut.xcore.common xdut.tail_gate xdut.tail_source tail_copy
