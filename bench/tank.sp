@@ -1,8 +1,14 @@
-tank: eight bands at vtune 0.2, 0.6 and 1.0 V in one transient
+tank: eight bands at vtune 0.2, 0.6 and 1.0 V, one transient per vtune
 .include $ROOT/circuit/hyalo.sp
 .include $ROOT/bench/lo_load.sp
 .include $ROOT/bench/tank_noise.sp
 .include $ROOT/bench/core_copies.sp
+.param tune=0.2
+
+* band schedule, the same in hyalo/tank_post.py
+.param first=60n window=14n settle=30n
+.param band_step={window + settle}
+.param first_switch={first + window}
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
@@ -10,24 +16,22 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 
 * loop filter output, 20 ohm and 20 pF
-vtune_dc vt_src 0 0.2
-vtune_mid vt_mid vt_src pulse 0 0.4 32n 100p 100p 23.8n 36n
-vtune_top vt_top vt_mid pulse 0 0.4 44n 100p 100p 11.8n 36n
-rtune vt_top vtune 20
+vtune_src vt_src 0 {tune}
+rtune vt_src vtune 20
 ctune vtune 0 20p
 vcal_src vcal_s 0 0.6
 rcal vcal_s vcal 20
 
-* bank bits through logic-like cells, one band per 36 ns from 20 ns
-vb0 b0_src 0 pulse 0 {vdd} 56n 100p 100p 35.8n 72n
-vb1 b1_src 0 pulse 0 {vdd} 92n 100p 100p 71.8n 144n
-vb2 b2_src 0 pulse 0 {vdd} 164n 100p 100p 143.8n 288n
+* bank bits through logic-like cells, band 0 until the first switch, then one band a step
+vb0 b0_src 0 pulse 0 {vdd} {first_switch} 100p 100p {band_step - 100p} {2 * band_step}
+vb1 b1_src 0 pulse 0 {vdd} {first_switch + band_step} 100p 100p {2 * band_step - 100p} {4 * band_step}
+vb2 b2_src 0 pulse 0 {vdd} {first_switch + 3 * band_step} 100p 100p {4 * band_step - 100p} {8 * band_step}
 xcell0 band0 b0_src vdd 0 sg13g2_buf_1
 xcell1 band1 b1_src vdd 0 sg13g2_buf_1
 xcell2 band2 b2_src vdd 0 sg13g2_buf_1
 vhold hold 0 0
 vdiv_en div_en 0 0
-* calibrate mode, so that the bias filters are bypassed
+* calibrate mode, so that the bias filters are bypassed and the bias settles in tens of ns
 vdone done 0 0
 xdiv_load div_cell div_out vdd 0 sg13g2_buf_1
 
@@ -37,6 +41,7 @@ xnoise xdut.tank_p xdut.tank_n tank_noise
 xtail_copy xdut.xcore.common xdut.tail_gate xdut.tail_source tail_copy
 
 .control
+set num_threads=1
 op
 let tail_vds = v(xdut.xcore.common) - v(xdut.tail_source)
 echo "tail_vdsat_op = $&@n.xtail_copy.xm.nsg13_lv_nmos[vdss]"
@@ -47,17 +52,25 @@ let tail_ids = i(l.xdut.xdegen.l1) + @r.xdut.xdegen.rp[i]
 let tail_copy_error = 100 * abs(@n.xtail_copy.xm.nsg13_lv_nmos[ids] / tail_ids - 1)
 echo "tail_copy_error_pct = $&tail_copy_error"
 
-* idle the copy so that it leaves the transient's time steps alone
-alter @e.xtail_copy.edrain[gain] = 0
-alter @e.xtail_copy.egate[gain] = 0
-alter @e.xtail_copy.esource[gain] = 0
-
 let buffer_margin = 1000 * (@n.xdut.xbuf.xtail.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xtail.nsg13_lv_nmos[vdss])
 echo "buffer_tail_margin_mv = $&buffer_margin"
-save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.common) v(xdut.tail_source) v(vtune) v(lo_p)
-tran 5p 308n 0 5p
+
+* eight windows, the last closing at first + 8 windows + 7 settles
+save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.common) v(xdut.tail_source) v(vtune)
 set wr_singlescale
 set wr_vecnames
-wrdata tank.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.common) v(xdut.tail_source) v(vtune) v(lo_p)
+foreach t 0.2 0.6 1.0
+  alterparam tune = $t
+  reset
+
+  * idle the copy so that it leaves the transient's time steps alone; reset restores its gains
+  alter @e.xtail_copy.edrain[gain] = 0
+  alter @e.xtail_copy.egate[gain] = 0
+  alter @e.xtail_copy.esource[gain] = 0
+
+  tran 5p 382n 0 5p
+  wrdata tank_{$t}.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.common) v(xdut.tail_source) v(vtune)
+  destroy all
+end
 .endc
 .end

@@ -5,16 +5,17 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from hyalo.measure import MeasurementError, amplitude, frequency, print_figure, read_wrdata, worst
 
-START = 20e-9
-SEGMENT = 12e-9
-SETTLE = 7e-9
+# band schedule of bench/tank.sp: band 0 from the start, each later band settles after its switch
+FIRST = 60e-9
+WINDOW = 14e-9
+SETTLE = 30e-9
+# windows close before the next switch reaches the bank
+GUARD = 0.2e-9
 TUNES = (0.2, 0.6, 1.0)
 BANDS = range(8)
-COLUMNS = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.xcore.common)", "v(xdut.tail_source)", "v(vtune)", "v(lo_p)"]
+COLUMNS = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.xcore.common)", "v(xdut.tail_source)", "v(vtune)"]
 
 
 def operating_point(path):
@@ -37,31 +38,39 @@ def operating_point(path):
     return values
 
 
-def segments(data):
+def window(band):
+    start = FIRST + band * (WINDOW + SETTLE)
+    return start, start + WINDOW - GUARD
+
+
+def segments(data, tune):
+    """Frequency, swing and least tail drain-source voltage per band."""
     time = data["time"]
     differential = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
     drain_source = data["v(xdut.xcore.common)"] - data["v(xdut.tail_source)"]
     results = {}
-    for index, (band, tune) in enumerate((band, tune) for band in BANDS for tune in TUNES):
-        start = START + index * SEGMENT + SETTLE
-        stop = START + (index + 1) * SEGMENT - 0.2e-9
-        window = (time >= start) & (time <= stop)
-        measured_tune = data["v(vtune)"][window].mean()
+    for band in BANDS:
+        start, stop = window(band)
+        inside = (time >= start) & (time <= stop)
+        measured_tune = data["v(vtune)"][inside].mean() if inside.any() else math.nan
         if not abs(measured_tune - tune) <= 0.01:
             raise MeasurementError(f"band {band}: vtune is {measured_tune:.3f} V, not {tune} V, in its window")
-        results[band, tune] = {
+        results[band] = {
             "frequency": frequency(time, differential, start, stop),
             "swing": amplitude(time, differential, start, stop),
-            "vds_min": drain_source[window].min(),
+            "vds_min": drain_source[inside].min(),
         }
     return results
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = read_wrdata(folder / "tank.txt", COLUMNS)
     operating = operating_point(folder / "run.log")
-    results = segments(data)
+    results = {}
+    for tune in TUNES:
+        data = read_wrdata(folder / f"tank_{tune}.txt", COLUMNS)
+        for band, values in segments(data, tune).items():
+            results[band, tune] = values
 
     megahertz = {key: value["frequency"] / 1e6 for key, value in results.items()}
     for band in BANDS:

@@ -61,8 +61,9 @@ def ramp(time, start, width, low, high):
 # tank
 
 VDSAT = 0.18
-DIP_SEGMENT = 16
+DIP = (5, 0.6)
 DIP_DEPTH = 0.162
+RIPPLE = 4.4e9
 
 
 def tank_frequencies(shifts):
@@ -78,57 +79,82 @@ def tank_swings():
 
 
 def tank_log(folder, operating=True, vdsat="1.800000e-01"):
-    lines = ["Circuit: tank: eight bands at vtune 0.2, 0.6 and 1.0 V in one transient",
+    lines = ["Circuit: tank: eight bands at vtune 0.2, 0.6 and 1.0 V, one transient per vtune",
              "Doing analysis at TEMP = 27.000000"]
     if operating:
         lines += [f"tail_vdsat_op = {vdsat}", "tail_vds_op = 3.500000e-01", "tail_copy_error_pct = 1.835090e-06"]
-    lines += ["buffer_tail_margin_mv = 1.234000e+02", "No. of Data Rows : 61601"]
+    lines += ["buffer_tail_margin_mv = 1.234000e+02"] + ["No. of Data Rows : 76401"] * 3
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def tank_windows():
-    for index in range(24):
-        start = tank_post.START + index * tank_post.SEGMENT + tank_post.SETTLE
-        yield index, start, tank_post.START + (index + 1) * tank_post.SEGMENT - 0.2e-9
+def tank_switches():
+    """Time from which each band drives the bank."""
+    return [0.0] + [tank_post.window(band)[0] - tank_post.SETTLE for band in range(1, 8)]
 
 
-def write_tank(folder, shifts, tune_error=None, stop=308e-9):
-    """Tank data sampled finely only around the measurement windows."""
+def tank_phase(time, steps):
+    """Phase in cycles of a piecewise-constant frequency given as sorted (from, Hz) steps, continuous at each step."""
+    starts = np.array([start for start, _ in steps])
+    hertz = np.array([value for _, value in steps])
+    cycles = np.concatenate([[0.0], np.cumsum(np.diff(starts) * hertz[:-1])])
+    index = np.searchsorted(starts, time, side="right") - 1
+    return cycles[index] + hertz[index] * (time - starts[index])
+
+
+def write_tank_file(folder, tune, shifts, tune_error=None, stop=None):
+    """One vtune's run, sampled finely only around the windows."""
     megahertz = tank_frequencies(shifts)
     swings = tank_swings()
-    keys = [(band, tune) for band in range(8) for tune in TUNES]
+    switches = tank_switches()
+    windows = [tank_post.window(band) for band in range(8)]
+    end = windows[-1][1] + tank_post.GUARD
 
     # dip at a zero of the ripple, on a sample of its own
-    dip_frequency = megahertz[keys[DIP_SEGMENT]] * 1e6
-    window_start = next(start for index, start, _ in tank_windows() if index == DIP_SEGMENT)
-    dip_time = math.ceil((window_start + 2e-9) * 2 * dip_frequency) / (2 * dip_frequency)
+    dip_time = math.ceil((windows[DIP[0]][0] + 2e-9) * RIPPLE) / RIPPLE
 
-    pieces = [np.arange(0.0, 308e-9 + 1e-12, 1e-9), [dip_time]]
-    pieces += [np.arange(start - 0.3e-9, end + 0.1e-9, STEP) for _, start, end in tank_windows()]
+    pieces = [np.arange(0.0, end + 1e-12, 1e-9), [dip_time]]
+    pieces += [np.arange(start - 0.3e-9, close + 0.1e-9, STEP) for start, close in windows]
     time = written(np.concatenate(pieces))
-    time = time[time <= stop]
+    time = time[time <= end]
+    if stop is not None:
+        time = time[time <= stop]
 
-    segment = np.clip(np.floor((time - tank_post.START) / tank_post.SEGMENT).astype(int), 0, 23)
-    frequency = np.array([megahertz[key] * 1e6 for key in keys])[segment]
-    swing = np.array([swings[key] for key in keys])[segment]
-    tune = np.array([tune for _, tune in keys])[segment]
-    if tune_error:
-        index, error = tune_error
-        tune = np.where(segment == index, tune + error, tune)
-    phase = 2 * np.pi * frequency * time
-    drain_source = 0.32 + 0.004 * segment + 0.03 * (1 - np.cos(2 * phase))
-    drain_source -= np.where(segment == DIP_SEGMENT, DIP_DEPTH * np.clip(1 - abs(time - dip_time) / 50e-12, 0, 1), 0)
+    steps = [(switch, megahertz[band, tune] * 1e6) for band, switch in enumerate(switches)]
+    phase = 2 * np.pi * tank_phase(time, steps)
+
+    band = np.searchsorted(switches, time, side="right") - 1
+    index = TUNES.index(tune)
+    swing = np.array([swings[key, tune] for key in range(8)])[band]
+    vtune = np.full_like(time, tune)
+    if tune_error and tune_error[1] == tune:
+        vtune = np.where(band == tune_error[0], tune + tune_error[2], vtune)
+    drain_source = 0.32 + 0.004 * (3 * band + index) + 0.03 * (1 - np.cos(2 * np.pi * RIPPLE * time))
+    if tune == DIP[1]:
+        drain_source -= np.where(band == DIP[0], DIP_DEPTH * np.clip(1 - abs(time - dip_time) / 50e-12, 0, 1), 0)
     tail_source = np.full_like(time, 0.05)
     columns = {
         "v(xdut.tank_p)": 0.9 + swing / 2 * np.sin(phase),
         "v(xdut.tank_n)": 0.9 - swing / 2 * np.sin(phase),
         "v(xdut.xcore.common)": tail_source + drain_source,
         "v(xdut.tail_source)": tail_source,
-        "v(vtune)": tune,
-        "v(lo_p)": 0.6 + 0.6 * np.tanh(4 * np.sin(phase)),
+        "v(vtune)": vtune,
     }
-    write_wrdata(folder / "tank.txt", time, columns)
+    return write_wrdata(folder / f"tank_{tune}.txt", time, columns)
+
+
+def write_tank(folder, shifts, tune_error=None, stop=None):
+    for tune in TUNES:
+        write_tank_file(folder, tune, shifts, tune_error, stop if tune == 1.0 else None)
     tank_log(folder)
+    return folder
+
+
+def tank_copy(source, folder, log=True):
+    """Links to another folder's runs, for tests that change one file."""
+    for tune in TUNES:
+        (folder / f"tank_{tune}.txt").symlink_to(source / f"tank_{tune}.txt")
+    if log:
+        (folder / "run.log").symlink_to(source / "run.log")
     return folder
 
 
@@ -148,7 +174,7 @@ def test_tank_figures(tank_nominal, monkeypatch, capsys):
         assert found[f"lower_half_mhz_band{band}"] == pytest.approx(30.0, abs=0.02)
     assert found["swing_v"] == pytest.approx(0.74, rel=2e-3)
     assert "least swing at band 2 at 1.0 V" in output.splitlines()
-    margin = 1000 * (0.32 + 0.004 * DIP_SEGMENT - DIP_DEPTH - VDSAT)
+    margin = 1000 * (0.32 + 0.004 * (3 * DIP[0] + TUNES.index(DIP[1])) - DIP_DEPTH - VDSAT)
     assert found["tail_margin_mv"] == pytest.approx(margin, abs=0.01)
     assert "least tail margin at band 5 at 0.6 V" in output.splitlines()
 
@@ -167,7 +193,7 @@ def test_tank_by_module(tank_nominal):
 
 
 def test_tank_tune_off_level(tmp_path, monkeypatch, capsys):
-    write_tank(tmp_path, {4: 5, 6: 2}, tune_error=(13, 0.03))
+    write_tank(tmp_path, {4: 5, 6: 2}, tune_error=(4, 0.6, 0.03))
     with pytest.raises(MeasurementError, match=r"band 4: vtune is 0\.630 V, not 0\.6 V"):
         run(tank_post, tmp_path, monkeypatch, capsys)
     result = run_module("tank_post", tmp_path)
@@ -175,22 +201,66 @@ def test_tank_tune_off_level(tmp_path, monkeypatch, capsys):
     assert result.stderr.strip() == "tank: band 4: vtune is 0.630 V, not 0.6 V, in its window"
 
 
-def test_tank_stopped_early(tmp_path, monkeypatch, capsys):
-    write_tank(tmp_path, {4: 5, 6: 2}, stop=200e-9)
+@pytest.mark.parametrize("stop", [300e-9, 340e-9])
+def test_tank_stopped_early(tmp_path, monkeypatch, capsys, stop):
+    # in a settling gap and in a window
+    write_tank(tmp_path, {4: 5, 6: 2}, stop=stop)
     with pytest.raises(MeasurementError, match="outside the data|vtune is nan"):
         run(tank_post, tmp_path, monkeypatch, capsys)
 
 
 def test_tank_cut_mid_line(tank_nominal, tmp_path, monkeypatch, capsys):
-    text = (tank_nominal / "tank.txt").read_text()
-    (tmp_path / "tank.txt").write_text(text[:text.index("\n", len(text) // 2) + 30])
-    (tmp_path / "run.log").write_text((tank_nominal / "run.log").read_text())
-    with pytest.raises(MeasurementError, match="columns, expected 7"):
+    tank_copy(tank_nominal, tmp_path)
+    (tmp_path / "tank_0.6.txt").unlink()
+    text = (tank_nominal / "tank_0.6.txt").read_text()
+    (tmp_path / "tank_0.6.txt").write_text(text[:text.index("\n", len(text) // 2) + 30])
+    with pytest.raises(MeasurementError, match="tank_0.6.txt: line .* columns, expected 6"):
+        run(tank_post, tmp_path, monkeypatch, capsys)
+
+
+def test_tank_garbled(tank_nominal, tmp_path, monkeypatch, capsys):
+    tank_copy(tank_nominal, tmp_path)
+    (tmp_path / "tank_1.0.txt").unlink()
+    lines = (tank_nominal / "tank_1.0.txt").read_text().splitlines()
+    lines[1000] = lines[1000].replace("e-", "x-", 1)
+    (tmp_path / "tank_1.0.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="tank_1.0.txt: line 1001 is not numeric"):
+        run(tank_post, tmp_path, monkeypatch, capsys)
+    result = run_module("tank_post", tmp_path)
+    assert result.returncode == 1
+    assert result.stderr.startswith("tank: ") and "line 1001 is not numeric" in result.stderr
+
+
+def test_tank_wrong_columns(tank_nominal, tmp_path, monkeypatch, capsys):
+    tank_copy(tank_nominal, tmp_path)
+    (tmp_path / "tank_0.2.txt").unlink()
+    text = (tank_nominal / "tank_0.2.txt").read_text()
+    (tmp_path / "tank_0.2.txt").write_text(text.replace("v(vtune)", "v(vcal)  ", 1))
+    with pytest.raises(MeasurementError, match="tank_0.2.txt: columns are"):
+        run(tank_post, tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("tune", TUNES)
+def test_tank_file_missing(tank_nominal, tmp_path, monkeypatch, capsys, tune):
+    tank_copy(tank_nominal, tmp_path)
+    (tmp_path / f"tank_{tune}.txt").unlink()
+    with pytest.raises(MeasurementError, match=f"tank_{tune}.txt: no such file"):
+        run(tank_post, tmp_path, monkeypatch, capsys)
+    result = run_module("tank_post", tmp_path)
+    assert result.returncode == 1
+    assert result.stderr.startswith("tank: ") and f"tank_{tune}.txt: no such file" in result.stderr
+
+
+def test_tank_file_empty(tank_nominal, tmp_path, monkeypatch, capsys):
+    tank_copy(tank_nominal, tmp_path)
+    (tmp_path / "tank_0.6.txt").unlink()
+    (tmp_path / "tank_0.6.txt").write_text("")
+    with pytest.raises(MeasurementError, match="tank_0.6.txt: empty file"):
         run(tank_post, tmp_path, monkeypatch, capsys)
 
 
 def test_tank_log_without_operating_point(tank_nominal, tmp_path, monkeypatch, capsys):
-    (tmp_path / "tank.txt").symlink_to(tank_nominal / "tank.txt")
+    tank_copy(tank_nominal, tmp_path, log=False)
     tank_log(tmp_path, operating=False)
     with pytest.raises(MeasurementError, match="operating point"):
         run(tank_post, tmp_path, monkeypatch, capsys)
@@ -198,7 +268,7 @@ def test_tank_log_without_operating_point(tank_nominal, tmp_path, monkeypatch, c
 
 @pytest.mark.parametrize("vdsat, message", [("1.8e-01x", "is not a number: 1.8e-01x"), ("nan", "is nan")])
 def test_tank_log_garbled_operating_point(tank_nominal, tmp_path, monkeypatch, capsys, vdsat, message):
-    (tmp_path / "tank.txt").symlink_to(tank_nominal / "tank.txt")
+    tank_copy(tank_nominal, tmp_path, log=False)
     tank_log(tmp_path, vdsat=vdsat)
     with pytest.raises(MeasurementError, match=f"tail_vdsat_op {message}"):
         run(tank_post, tmp_path, monkeypatch, capsys)
@@ -208,7 +278,7 @@ def test_tank_log_garbled_operating_point(tank_nominal, tmp_path, monkeypatch, c
 
 
 def test_tank_log_missing(tank_nominal, tmp_path, monkeypatch, capsys):
-    (tmp_path / "tank.txt").symlink_to(tank_nominal / "tank.txt")
+    tank_copy(tank_nominal, tmp_path, log=False)
     with pytest.raises(MeasurementError, match="run.log is missing"):
         run(tank_post, tmp_path, monkeypatch, capsys)
 
