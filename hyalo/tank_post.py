@@ -1,4 +1,4 @@
-"""Figures of the tank bench: coverage, overlap, swing and tail margins."""
+"""Figures of the tank bench: coverage, overlap, swing, tail margins and settling."""
 import math
 import os
 import re
@@ -44,19 +44,21 @@ def window(band):
 
 
 def segments(data, tune):
-    """Frequency, swing and least tail drain-source voltage per band."""
+    """Frequency, its drift between the window's halves, swing and least tail drain-source voltage per band."""
     time = data["time"]
     differential = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
     drain_source = data["v(xdut.xcore.common)"] - data["v(xdut.tail_source)"]
     results = {}
     for band in BANDS:
         start, stop = window(band)
+        middle = 0.5 * (start + stop)
         inside = (time >= start) & (time <= stop)
         measured_tune = data["v(vtune)"][inside].mean() if inside.any() else math.nan
         if not abs(measured_tune - tune) <= 0.01:
             raise MeasurementError(f"band {band}: vtune is {measured_tune:.3f} V, not {tune} V, in its window")
         results[band] = {
             "frequency": frequency(time, differential, start, stop),
+            "drift": frequency(time, differential, middle, stop) - frequency(time, differential, start, middle),
             "swing": amplitude(time, differential, start, stop),
             "vds_min": drain_source[inside].min(),
         }
@@ -93,6 +95,10 @@ def main():
     label, value = worst(margins, "min")
     print(f"least tail margin at {label}")
     print_figure("tail_margin_mv", value)
+    drifts = {f"band {band} at {tune} V": abs(results[band, tune]["drift"]) / 1e6 for band, tune in results}
+    label, value = worst(drifts, "max")
+    print(f"largest drift at {label}")
+    print_figure("drift_mhz", value)
 
 
 if __name__ == "__main__":

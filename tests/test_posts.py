@@ -101,8 +101,12 @@ def tank_phase(time, steps):
     return cycles[index] + hertz[index] * (time - starts[index])
 
 
-def write_tank_file(folder, tune, shifts, tune_error=None, stop=None):
-    """One vtune's run, sampled finely only around the windows."""
+def write_tank_file(folder, tune, shifts, drifts, tune_error=None, stop=None):
+    """One vtune's run, sampled finely only around the windows.
+
+    A drift (band, tune): MHz steps the band's frequency from f - MHz/2 to
+    f + MHz/2 at the middle of its window.
+    """
     megahertz = tank_frequencies(shifts)
     swings = tank_swings()
     switches = tank_switches()
@@ -119,7 +123,15 @@ def write_tank_file(folder, tune, shifts, tune_error=None, stop=None):
     if stop is not None:
         time = time[time <= stop]
 
-    steps = [(switch, megahertz[band, tune] * 1e6) for band, switch in enumerate(switches)]
+    steps = []
+    for band, switch in enumerate(switches):
+        hertz = megahertz[band, tune] * 1e6
+        drift = drifts.get((band, tune), 0.0) * 1e6
+        if drift:
+            start, close = windows[band]
+            steps += [(switch, hertz - drift / 2), (0.5 * (start + close), hertz + drift / 2)]
+        else:
+            steps.append((switch, hertz))
     phase = 2 * np.pi * tank_phase(time, steps)
 
     band = np.searchsorted(switches, time, side="right") - 1
@@ -142,9 +154,9 @@ def write_tank_file(folder, tune, shifts, tune_error=None, stop=None):
     return write_wrdata(folder / f"tank_{tune}.txt", time, columns)
 
 
-def write_tank(folder, shifts, tune_error=None, stop=None):
+def write_tank(folder, shifts, drifts=None, tune_error=None, stop=None):
     for tune in TUNES:
-        write_tank_file(folder, tune, shifts, tune_error, stop if tune == 1.0 else None)
+        write_tank_file(folder, tune, shifts, drifts or {}, tune_error, stop if tune == 1.0 else None)
     tank_log(folder)
     return folder
 
@@ -177,6 +189,7 @@ def test_tank_figures(tank_nominal, monkeypatch, capsys):
     margin = 1000 * (0.32 + 0.004 * (3 * DIP[0] + TUNES.index(DIP[1])) - DIP_DEPTH - VDSAT)
     assert found["tail_margin_mv"] == pytest.approx(margin, abs=0.01)
     assert "least tail margin at band 5 at 0.6 V" in output.splitlines()
+    assert found["drift_mhz"] == pytest.approx(0.0, abs=0.005)
 
 
 def test_tank_overlap_other_pair(tmp_path, monkeypatch, capsys):
@@ -186,10 +199,23 @@ def test_tank_overlap_other_pair(tmp_path, monkeypatch, capsys):
     assert "least overlap at bands 5/6" in output.splitlines()
 
 
+@pytest.mark.parametrize("drifts, label", [({(2, 0.2): 0.8, (6, 1.0): -0.3}, "band 2 at 0.2 V"),
+                                           ({(2, 0.2): 0.3, (6, 1.0): -0.8}, "band 6 at 1.0 V")])
+def test_tank_drift(tmp_path, monkeypatch, capsys, drifts, label):
+    output, found = run(tank_post, write_tank(tmp_path, {4: 5, 6: 2}, drifts), monkeypatch, capsys)
+    assert found["drift_mhz"] == pytest.approx(0.8, abs=0.005)
+    assert f"largest drift at {label}" in output.splitlines()
+
+    # the window's frequency lies between its halves'
+    assert found["cover_low_mhz"] == pytest.approx(2010.0, abs=0.05)
+    assert found["overlap_mhz"] == pytest.approx(10.0, abs=0.05)
+
+
 def test_tank_by_module(tank_nominal):
     result = run_module("tank_post", tank_nominal)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["overlap_mhz"] == pytest.approx(10.0, abs=0.02)
+    assert figures(result.stdout)["drift_mhz"] == pytest.approx(0.0, abs=0.005)
 
 
 def test_tank_tune_off_level(tmp_path, monkeypatch, capsys):
