@@ -5,8 +5,9 @@ tank: eight bands at vtune 0.2, 0.6 and 1.0 V, one transient per vtune
 .include $ROOT/bench/core_copies.sp
 .param tune=0.2
 
-* band schedule, the same in hyalo/tank_post.py
-.param first=60n window=14n settle=30n
+* band schedule, the same in hyalo/tank_post.py. The first window opens at 80 ns because
+* after the start the frequency still rises with about 20 ns at the slow corner.
+.param first=80n window=14n settle=30n
 .param band_step={window + settle}
 .param first_switch={first + window}
 
@@ -68,7 +69,7 @@ foreach t 0.2 0.6 1.0
   alter @e.xtail_copy.egate[gain] = 0
   alter @e.xtail_copy.esource[gain] = 0
 
-  tran 5p 382n 0 5p
+  tran 5p 402n 0 5p
   wrdata tank_{$t}.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.common) v(xdut.tail_source) v(vtune)
   destroy all
 end

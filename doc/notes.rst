@@ -125,3 +125,14 @@ bench's loop filter output is now 20 ohm. ngspice refuses ``td`` on a current PW
 so the start-up noise writes its delay into each time point. numpy 2 no longer has
 ``trapz``, which stopped the calibrate post script after its first run, so power is
 integrated with ``trapezoid``.
+
+Tank bench's first window
+-------------------------
+
+The tank bench runs one transient per vtune from its operating point and measures
+band 0 first, then each later band 30 ns after its switch, in 14 ns windows. Row
+``tank_settled`` holds the frequency change between the halves of every window to
+0.5 MHz. With the first window at 60 ns, its halves differed by 0.67 MHz at the slow
+corner and vtune 0.2 V: the swing reaches full size by 30 ns, but the frequency
+still rises with a time constant of about 20 ns there, close to the varactor gates'.
+The first window now opens at 80 ns, where the halves differ by 0.27 MHz. A band switch leaves at most 0.16 MHz after 30 ns.

@@ -8,7 +8,7 @@ from pathlib import Path
 from hyalo.measure import MeasurementError, amplitude, frequency, print_figure, read_wrdata, worst
 
 # band schedule of bench/tank.sp: band 0 from the start, each later band settles after its switch
-FIRST = 60e-9
+FIRST = 80e-9
 WINDOW = 14e-9
 SETTLE = 30e-9
 # windows close before the next switch reaches the bank

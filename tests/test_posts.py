@@ -83,7 +83,7 @@ def tank_log(folder, operating=True, vdsat="1.800000e-01"):
              "Doing analysis at TEMP = 27.000000"]
     if operating:
         lines += [f"tail_vdsat_op = {vdsat}", "tail_vds_op = 3.500000e-01", "tail_copy_error_pct = 1.835090e-06"]
-    lines += ["buffer_tail_margin_mv = 1.234000e+02"] + ["No. of Data Rows : 76401"] * 3
+    lines += ["buffer_tail_margin_mv = 1.234000e+02"] + ["No. of Data Rows : 80401"] * 3
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -227,7 +227,7 @@ def test_tank_tune_off_level(tmp_path, monkeypatch, capsys):
     assert result.stderr.strip() == "tank: band 4: vtune is 0.630 V, not 0.6 V, in its window"
 
 
-@pytest.mark.parametrize("stop", [300e-9, 340e-9])
+@pytest.mark.parametrize("stop", [tank_post.window(5)[1] + 5e-9, tank_post.window(6)[0] + 5e-9])
 def test_tank_stopped_early(tmp_path, monkeypatch, capsys, stop):
     # in a settling gap and in a window
     write_tank(tmp_path, {4: 5, 6: 2}, stop=stop)
