@@ -65,7 +65,7 @@ Each row names the bench that made it. The run is the whole `signoff run` of thi
 | phase_noise, model_agreement | | not built | | model | model |
 | logic_bench, logic_checks, flow rows | | not built | | logic, flow | logic |
 
-The calibration chose band 4 at tt and fast and band 3 at slow, and band 4 in each mismatch sample. The calibrated frequency at vcal was 2125.9 to 2169.8 MHz over the corners and samples. The project's own rows (operating-point margins, a monotonic varactor curve, the buffer tail's margin, vtune settling, the divider's ratio, the LO drive and the coil models' q) are in `signoff/hyalo.toml`, and all of them are met. The rows on the lone copies of core devices (`tail_copy_op`, `pair_copy_op`, `tail_copy_tank`, `nmos_copy_loopgain`, `pmos_copy_loopgain`) came after that run; `signoff sim` of their benches at every corner meets them, each copy's current within 0.0001 % of the current it is held to.
+The calibration chose band 4 at tt and fast and band 3 at slow, and band 4 in each mismatch sample. The calibrated frequency at vcal was 2125.9 to 2169.8 MHz over the corners and samples. The project's own rows (operating-point margins, a monotonic varactor curve, the buffer tail's margin, vtune settling, the divider's ratio, the LO drive and the coil models' q) are in `signoff/hyalo.toml`, and all of them are met. The rows on the lone copies of core devices (`tail_copy_op`, `pair_copy_op`, `tail_copy_tank`, `nmos_copy_loopgain`, `pmos_copy_loopgain`) came after that run; `signoff sim` of their benches at every corner meets them, each copy's current within 0.0001 % of the current it is held to. The tank bench also changed after that run: it now runs one transient per vtune from its operating point and measures each band after it has settled, and the row `tank_settled` holds the frequency change between the halves of every window to 0.5 MHz. `signoff sim` of it at every corner meets all its rows, at worst cover_low 1915.7 MHz (fast), cover_high 2331.5 MHz (slow), band_overlap 92.9 MHz (slow), swing 0.827 V (slow), tail_saturation 86.7 mV (slow) and tank_settled 0.27 MHz (slow).
 
 Each block's shortest bench was also run at four crossings of the ranges outside CI (`make crossings`), with the results in `doc/crossings.rst`.
 
@@ -87,7 +87,7 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 
 ## Run times
 
-The calibrate bench simulates 1.59 us of the whole circuit with its logic in d_cosim. One run takes 10 to 11 CPU minutes at one corner (six runs in parallel took 60 CPU minutes in all, and a single tt run took 11.1 CPU minutes while CI ran beside it), against a budget of 10 CPU minutes. The deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 14 min 56 s of wall time and 102 CPU minutes on 8 cores, of which `signoff run` took about 12.5 minutes.
+The calibrate bench simulates 1.59 us of the whole circuit with its logic in d_cosim. One run takes 10 to 11 CPU minutes at one corner (six runs in parallel took 60 CPU minutes in all, and a single tt run took 11.1 CPU minutes while CI ran beside it), against a budget of 10 CPU minutes. The deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. The tank bench's three transients of 402 ns take 7.8 CPU minutes at tt. `.ci/run` on a clean clone took 14 min 56 s of wall time and 102 CPU minutes on 8 cores, of which `signoff run` took about 12.5 minutes.
 
 ## Contents
 
