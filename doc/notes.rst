@@ -176,3 +176,15 @@ plot (no integrated-noise plot), so the model reads each density from the curren
 right after its run. The frequency from a transient depends on the time step: band 4
 at tt read 2134.5 MHz at 5 ps, 2136.7 MHz at 2.5 ps and 2128.8 MHz at 10 ps, so every
 bench keeps 5 ps and its frequencies carry about 0.1 % of numerical error.
+
+Tank bench's first window
+-------------------------
+
+The tank bench runs one transient per vtune from its operating point and measures
+band 0 first, then each later band 30 ns after its switch, in 14 ns windows. Row
+``tank_settled`` holds the frequency change between the halves of every window to
+0.5 MHz. With the first window at 60 ns, its halves differed by 0.67 MHz at the slow
+corner and vtune 0.2 V: the swing reaches full size by 30 ns, but the frequency
+still rises with a time constant of about 20 ns there, close to the varactor gates'.
+The first window now opens at 80 ns, where the halves differ by 0.27 MHz. A band
+switch leaves at most 0.16 MHz after 30 ns.
