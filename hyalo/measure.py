@@ -232,6 +232,14 @@ def worst(values, kind):
     return pick(values.items(), key=lambda item: item[1])
 
 
+def print_worst(name, values, kind, where):
+    """Print where the worst of values lies, as "where label", then the figure."""
+    label, value = worst(values, kind)
+    print(f"{where} {label}")
+    print_figure(name, value)
+    return label, value
+
+
 def print_figure(name, value):
     """Print "name = value" for the sign-off tool."""
     if not FIGURE_NAME.fullmatch(name):

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from hyalo.measure import MeasurementError, crossings, frequency, print_figure, read_wrdata, worst
+from hyalo.measure import MeasurementError, crossings, frequency, print_figure, print_worst, read_wrdata
 
 REFERENCE_PERIOD = 1 / 26e6
 # the first window opens six reference cycles after en at the earliest
@@ -52,13 +52,10 @@ def main():
         error, drift, offsets, vtune, settled = one_start(data, vdd)
         print(f"from {start} V: {error:+.2f} MHz at the opening against {settled:.1f} MHz settled, vtune {vtune:.4f} V, "
               + ", ".join(f"{name} {value:+.1f} mV" for name, value in offsets.items()))
-        errors[f"from {start} V"] = abs(error)
-        drifts[f"from {start} V"] = abs(drift)
-    label, value = worst(errors, "max")
-    print(f"largest error {label}")
-    print_figure("settle_error_mhz", value)
-    label, value = worst(drifts, "max")
-    print_figure("settled_drift_mhz", value)
+        errors[f"{start} V"] = abs(error)
+        drifts[f"{start} V"] = abs(drift)
+    print_worst("settle_error_mhz", errors, "max", "largest error with vtune from")
+    print_worst("settled_drift_mhz", drifts, "max", "largest drift with vtune from")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from hyalo.measure import MeasurementError, amplitude, frequency, print_figure, read_wrdata, worst
+from hyalo.measure import MeasurementError, amplitude, frequency, print_figure, print_worst, read_wrdata
 
 # band schedule of bench/tank.sp: band 0 from the start, each later band settles after its switch
 FIRST = 80e-9
@@ -81,24 +81,17 @@ def main():
     print_figure("cover_high_mhz", max(megahertz.values()))
     # a set bit adds capacitance, so band + 1 lies below band
     overlaps = {f"bands {band}/{band + 1}": megahertz[band + 1, 1.0] - megahertz[band, 0.2] for band in range(7)}
-    label, value = worst(overlaps, "min")
-    print(f"least overlap at {label}")
-    print_figure("overlap_mhz", value)
+    print_worst("overlap_mhz", overlaps, "min", "least overlap at")
     for band in BANDS:
         print_figure(f"upper_half_mhz_band{band}", megahertz[band, 1.0] - megahertz[band, 0.6])
         print_figure(f"lower_half_mhz_band{band}", megahertz[band, 0.6] - megahertz[band, 0.2])
-    label, value = worst({f"band {band} at {tune} V": results[band, tune]["swing"] for band, tune in results}, "min")
-    print(f"least swing at {label}")
-    print_figure("swing_v", value)
+    swings = {f"band {band} at {tune} V": results[band, tune]["swing"] for band, tune in results}
+    print_worst("swing_v", swings, "min", "least swing at")
     margins = {f"band {band} at {tune} V": 1000 * (results[band, tune]["vds_min"] - operating["tail_vdsat_op"])
                for band, tune in results}
-    label, value = worst(margins, "min")
-    print(f"least tail margin at {label}")
-    print_figure("tail_margin_mv", value)
+    print_worst("tail_margin_mv", margins, "min", "least tail margin at")
     drifts = {f"band {band} at {tune} V": abs(results[band, tune]["drift"]) / 1e6 for band, tune in results}
-    label, value = worst(drifts, "max")
-    print(f"largest drift at {label}")
-    print_figure("drift_mhz", value)
+    print_worst("drift_mhz", drifts, "max", "largest drift at")
 
 
 if __name__ == "__main__":
