@@ -18,7 +18,7 @@ xref iref iref vss vss sg13_lv_nmos w=5u l=0.3u
 * between the two modes. No switch sits after the filter: its thermal noise would reach the tail gate.
 xrf iref tail_gate vss rhigh w=0.5u l=338u
 xcf tail_gate vss cap_cmim w=164u l=164u
-* bypass while done is low, 200 ohm at the slow corner against the diode's 1.7 kohm
+* bypass while done is low, 1.3 kohm at the slow corner beside the diode's 1.7 kohm
 xbypass_tn iref done_n tail_gate vss sg13_lv_nmos w=8u l=0.13u ng=2
 xbypass_tp iref done tail_gate vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
@@ -45,7 +45,7 @@ xbypass_gp replica done vgn_filtered vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 * vgn to the pair's gate resistors while en is high; open while en is low, so that the core's
 * gate clamps do not discharge the filter
-* vsg 0.9 V, 500 ohm at the slow corner
+* vsg 0.9 V, 360 ohm at the slow corner
 xvgn_switch vgn_filtered en_n vgn vdd sg13_lv_pmos w=10u l=0.13u ng=2
 
 * wire estimates

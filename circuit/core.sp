@@ -29,7 +29,7 @@ xvar2 vtune gate_v2 vtune vtune sg13_lv_pmos w=400u l=0.5u ng=80
 * 4.6 pF, about twice the varactor's accumulation capacitance
 xcv1 tank_p gate_v1 cap_cmim w=55.5u l=55.5u
 xcv2 tank_n gate_v2 cap_cmim w=55.5u l=55.5u
-* gates at vdd, 2.5 kohm: 17 ns with the gate node, 6.4 nV/rtHz, 2 % of the tank's loss
+* gates at vdd, 2.5 kohm: 17 ns with the gate node, 6.4 nV/rtHz, under 4 % of the tank's loss
 xrv1 gate_v1 vdd vss rppd w=0.5u l=4.75u
 xrv2 gate_v2 vdd vss rppd w=0.5u l=4.75u
 
