@@ -149,7 +149,8 @@ cases were found.
        gates, so that no switch sits in series with the tail gate. The pair's gate resistors
        drop to 3 kohm and the varactor gate resistors to 2.5 kohm, the varactors shrink to
        200 um2 a side. The tail stays at L 0.3 um (R4).
-     - ``model`` bench at every corner (row ``phase_noise``)
+     - ``model`` bench at every corner (row ``phase_noise``, -113.3 dBc/Hz at worst, slow,
+       in the CI run of this revision)
    * - R14
      - The frequency depends on the last 600 ns. The varactor gates (20 kohm, about 7.5 pF)
        settle with 150 ns, so band 4 at vtune 0.6 V read 2108 MHz after enable against

@@ -135,8 +135,10 @@ run modes (see the design review, R13). Three further causes were found on the w
   the varactor, so the tail's own noise (40 pA/rtHz at 1 MHz, mostly flicker, at
   L 0.3 um) stays the largest term, near -115 dBc/Hz.
 
-The stretch row (-118 dBc/Hz) is missed. Three changes toward it were simulated and
-not kept, each for a row it breaks:
+The stretch row (-118 dBc/Hz) is missed. Three changes toward it were tried and not
+kept, each for a row or a fault it brings. The first two were simulated in the core with
+ideal bias sources; the third was estimated by hand and its fault simulated in the
+design review:
 
 - Tail at L 0.5 um, W 150 um: 29.6 against 39 pA/rtHz at 1 MHz (about 2.4 dB less),
   but with its source capacitor retuned the tail noise reduction fell to 5.8 dB at
@@ -146,8 +148,9 @@ not kept, each for a row it breaks:
   39 MHz/mA (about 4 dB on the tail's term), but the tail's least drain-source voltage
   while oscillating fell to 133 mV against a saturation voltage of 152 mV (row
   ``tail_saturation``). At fast the pushing did not change.
-- Varactor gates on 1 Mohm with a switch closed in calibrate mode: about 6 dB less on
-  the varactor term, but the switch rectifies the gate's swing (design review, R16).
+- Varactor gates on 1 Mohm with a switch closed in calibrate mode: an estimated 6 dB
+  less on the varactor term, but the switch rectifies the gate's swing (design review,
+  R16).
 
 Settling after start-up and after a vtune step
 ----------------------------------------------

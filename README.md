@@ -39,39 +39,41 @@ The bias network has two modes, set by done. In calibrate mode (done low, which 
 | done | output | calibration finished |
 | band[2:0] | output | chosen band |
 
-Frequency rises with vtune. One count of the target word is 13 MHz. The chosen band is the one with most capacitance whose count at vcal is at least the target. While en is low the LO drivers' self-biased inverters draw about 0.5 mA (tt), since they have no enable of their own, and the bias network's mirror and replica draw about 0.4 mA, so the IP draws about 1.0 mA from vdd with en low (tt, operating point).
+Frequency rises with vtune. One count of the target word is 13 MHz. The chosen band is the one with most capacitance whose count at vcal is at least the target. The bias block's filter capacitors are 50 pF of cap_cmim (about 33,600 um2), which the layout must place beside the core. While en is low the LO drivers' self-biased inverters draw about 0.5 mA (tt), since they have no enable of their own, and the bias network's mirror and replica draw about 0.4 mA, so the IP draws about 1.0 mA from vdd with en low (tt, operating point).
 
 ## Results
 
-All figures come from `signoff run signoff/hyalo.toml` on the schematic (no layout yet), at the worst of the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, res and cap wcs) and fast (ff, 1.26 V, 85 C, res and cap bcs), and over three fixed-seed mismatch samples where the row asks for them.
-
-Each row names the bench that made it. The run is the whole `signoff run` of this revision on 8 cores.
+All figures come from `signoff run signoff/hyalo.toml` on the schematic (no layout yet), run by `.ci/run` on a clean clone of this revision, at the worst of the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, res and cap wcs) and fast (ff, 1.26 V, 85 C, res and cap bcs), and over three fixed-seed mismatch samples where the row asks for them. Each row names the bench that made it.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
 | function_typ, function, function_mismatch | calibrates and drives the LO | 1 at every corner and seed | all | calibrate | schematic with the logic |
-| cal_spare_low | at least 15 MHz | 122.9 MHz | slow | calibrate | schematic with the logic |
-| cal_spare_high | at least 15 MHz | 79.0 MHz | tt | calibrate | schematic with the logic |
+| cal_spare_low | at least 15 MHz | 84.9 MHz | fast | calibrate | schematic with the logic |
+| cal_spare_high | at least 15 MHz | 65.7 MHz | slow | calibrate | schematic with the logic |
 | cal_time | at most 1.5 us | 1.385 us | slow | calibrate | schematic with the logic |
-| power | at most 6 mW (typical) | 3.60 mW | tt | calibrate | schematic with the logic |
-| cover_low | at most 2000 MHz | 1899.5 MHz | fast | tank | schematic |
-| cover_high | at least 2280 MHz | 2414.9 MHz | slow | tank | schematic |
-| band_overlap | at least 0 MHz | 128.7 MHz | slow | tank | schematic |
-| swing | at least 0.5 V | 0.641 V | slow | tank | schematic |
-| tail_saturation | at least 0 mV | 61.2 mV | slow | tank | schematic |
-| loop_gain | at least 2.5 | 2.88 | slow, 1.14 V, 85 C | loopgain | schematic |
-| tail_noise | at least 5 dB | 9.26 dB | fast | tailnoise | schematic |
-| startup | at most 100 ns | 30.1 ns | slow, -20 C | startup | schematic |
+| power | at most 6 mW (typical) | 4.10 mW | tt | calibrate | schematic with the logic |
+| cover_low | at most 2000 MHz | 1915.7 MHz | fast | tank | schematic |
+| cover_high | at least 2280 MHz | 2331.5 MHz | slow | tank | schematic |
+| band_overlap | at least 0 MHz | 92.9 MHz | slow | tank | schematic |
+| swing | at least 0.5 V | 0.827 V | slow | tank | schematic |
+| tail_saturation | at least 0 mV | 86.7 mV | slow | tank | schematic |
+| loop_gain | at least 2.5 | 2.78 | slow, 1.14 V, 85 C | loopgain | schematic |
+| tail_noise | at least 5 dB | 9.40 dB | fast | tailnoise | schematic |
+| startup | at most 100 ns | 25.8 ns | slow, -20 C | startup | schematic |
 | lo_stability | at least 45 deg | 77.7 deg | slow | lostab | schematic |
+| phase_noise | at most -112 dBc/Hz | -113.3 dBc/Hz | slow | model | model, an estimate from .noise on the schematic |
+| phase_noise_stretch (stretch) | at most -118 dBc/Hz | -113.3 dBc/Hz, missed | slow | model | model, an estimate from .noise on the schematic |
 | logic_reset | at most 0 | 0 | | reset | RTL in Icarus |
-| phase_noise, model_agreement | | not built | | model | model |
+| model_agreement | at most 0.5 % | not built | | model | model |
 | logic_bench, logic_checks, flow rows | | not built | | logic, flow | logic |
 
-The calibration chose band 4 at tt and fast and band 3 at slow, and band 4 in each mismatch sample. The calibrated frequency at vcal was 2125.9 to 2169.8 MHz over the corners and samples. The project's own rows (operating-point margins, a monotonic varactor curve, the buffer tail's margin, vtune settling, the divider's ratio, the LO drive and the coil models' q) are in `signoff/hyalo.toml`, and all of them are met. The rows on the lone copies of core devices (`tail_copy_op`, `pair_copy_op`, `tail_copy_tank`, `nmos_copy_loopgain`, `pmos_copy_loopgain`) came after that run; `signoff sim` of their benches at every corner meets them, each copy's current within 0.0001 % of the current it is held to. The tank bench also changed after that run: it now runs one transient per vtune from its operating point and measures each band after it has settled, and the row `tank_settled` holds the frequency change between the halves of every window to 0.5 MHz. `signoff sim` of it at every corner meets all its rows, at worst cover_low 1915.7 MHz (fast), cover_high 2331.5 MHz (slow), band_overlap 92.9 MHz (slow), swing 0.827 V (slow), tail_saturation 86.7 mV (slow) and tank_settled 0.27 MHz (slow).
+The phase noise at 1 MHz is -113.5 dBc/Hz at tt, -113.3 dBc/Hz at slow and -114.1 dBc/Hz at fast, in the worst band that the search can choose at each corner. At slow (band 2, vtune 0.53 V) its terms are the tank and pair (Leeson, Q 8.6, noise factor 2.3) -126.2, the tail device's own noise through the pushing (40.8 pA/rtHz at 1 MHz, 62 MHz/mA) -114.9, the varactor gates -121.0, the pair's gates -125.1 and the tail gate -131.3 dBc/Hz. The tail device's term is the largest at every corner, and it keeps the stretch row out of reach (`doc/notes.rst` records the changes that were tried).
 
-Each block's shortest bench was also run at four crossings of the ranges outside CI (`make crossings`), with the results in `doc/crossings.rst`.
+The calibration chose band 3 at tt and fast and in each mismatch sample, and band 2 at slow. Each trial's count (band 4, then band 2, then band 3) lay within one count of the band's settled frequency at vcal divided by 13 MHz, as the model bench tabulates it in the same run: at tt 162, 169, 165 against 161.3, 168.7, 164.9; at slow 158, 166, 162 against 158.2, 165.9, 161.9; at fast 164, 172, 167 against 164.2, 171.1, 167.5. The project's own rows in `signoff/hyalo.toml` (operating-point margins, the lone device copies, a monotonic and settled varactor curve, the buffer tail's margin, settled tank windows, vtune settling, the frequency at the first count window (at most 0.16 MHz from its settled value), the bias's power-up (1.12 us at slow), the divider's ratio, the LO drive and the coil models' q) are all met.
 
-The model rows (phase noise and model agreement), the logic's bench and flow rows and the layout are not built yet. They are listed in `signoff/pending`, which CI prints.
+Each block's shortest bench, the settle bench and the model bench were also run at four crossings of the ranges outside CI (`make crossings`), with the results in `doc/crossings.rst`.
+
+The model's frequency prediction and its agreement row, the logic's bench and flow rows and the layout are not built yet. They are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -89,7 +91,17 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 
 ## Run times
 
-The calibrate bench simulates 1.59 us of the whole circuit with its logic in d_cosim. One run takes 10 to 11 CPU minutes at one corner (six runs in parallel took 60 CPU minutes in all, and a single tt run took 11.1 CPU minutes while CI ran beside it), against a budget of 10 CPU minutes. The deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. The tank bench's three transients of 402 ns take 7.8 CPU minutes at tt. `.ci/run` on a clean clone took 14 min 56 s of wall time and 102 CPU minutes on 8 cores, of which `signoff run` took about 12.5 minutes.
+Time of each long bench at one corner, from the `.ci/run` of this revision on 8 cores: the model bench prints its own CPU time, and each other run is one ngspice process on one thread, whose wall time from its run folder is given (the other benches take under two minutes each).
+
+| Bench | Simulates | Time at one corner |
+|---|---|---|
+| calibrate | 1.59 us of the whole circuit with its logic in d_cosim | 10.5 to 10.7 min |
+| model | three 418 ns tables, six 120 ns points and a .noise run for each band that the search can choose | 11.8 CPU min (one band) to 17.2 CPU min (two bands), up to three processes at once |
+| tank | three transients of 402 ns | 7.7 to 9.9 min |
+| settle | two transients of 410 ns | 6.3 to 7.7 min |
+| varactor | nine points of 107 ns | 3.9 to 4.1 min |
+
+The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 24 min 4 s of wall time and 176 CPU minutes on 8 cores.
 
 ## Contents
 
