@@ -280,10 +280,6 @@ def candidate_bands(table):
     return chosen
 
 
-NOISE_NODES = {"tail_gate": "xdut.tail_gate", "pair_gates": "pair_gates", "varactor_gates": "varactor_gates",
-               "vgn": "xdut.vgn"}
-
-
 def noise_deck(corner, band, tune, f0):
     """Run mode at the operating point: node densities at 1 MHz, the devices' noise near f0 and 2 f0, the tank's admittance."""
     lone = "\n".join([
@@ -333,11 +329,9 @@ def noise_deck(corner, band, tune, f0):
         "op",
         "let gm_n = @n.xln.nsg13_lv_nmos[gm]",
         "let gm_p = @n.xlp.nsg13_lv_pmos[gm]",
-        "let gm_tail = @n.xlt.nsg13_lv_nmos[gm]",
         "let id_tail = i(vlt_sense)",
         "echo \"gm_n = $&gm_n\"",
         "echo \"gm_p = $&gm_p\"",
-        "echo \"gm_tail = $&gm_tail\"",
         "echo \"id_tail = $&id_tail\"",
     ]
     # a single-point noise run leaves its spectrum as the current plot
@@ -379,7 +373,7 @@ def noise_deck(corner, band, tune, f0):
     return text
 
 
-NOISE_FIGURES = ["gm_n", "gm_p", "gm_tail", "id_tail", "f_small_signal", "g_total", "coupling", "db_dw",
+NOISE_FIGURES = ["gm_n", "gm_p", "id_tail", "f_small_signal", "g_total", "coupling", "db_dw",
                  "density_tail_gate", "density_pair_gates", "density_varactor_gates",
                  "density_vgn", "density_tail_device", "density_nmos_f0", "density_pmos_f0", "density_tail_2f0"]
 
@@ -439,7 +433,7 @@ def band_terms(corner, band, table):
         "vtune_v": tunes[CARRIER_MHZ], "f0_mhz": base["mhz"], "amplitude_v": base["amplitude"], "rp_ohm": rp, "q": q,
         "noise_factor": noise_factor, "tuning_slope_mhz_per_v": tuning_slope / 1e6,
         "k_pair_gates_mhz_per_v": k_pair / 1e6, "k_tail_gate_mhz_per_v": k_tail_gate / 1e6,
-        "k_tail_current_mhz_per_ma": k_common / 1e9,
+        "k_tail_current_mhz_per_ma": k_common / 1e9, "tail_current_ma": values["id_tail"] * 1e3,
         "tail_device_pa": values["density_tail_device"] * 1e12,
         "tail_gate_nv": values["density_tail_gate"] * 1e9, "pair_gates_nv": values["density_pair_gates"] * 1e9,
         "varactor_gates_nv": values["density_varactor_gates"] * 1e9, "vgn_nv": values["density_vgn"] * 1e9,

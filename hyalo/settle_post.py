@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from hyalo.measure import MeasurementError, crossings, frequency, print_figure, print_worst, read_wrdata
+from hyalo.measure import MeasurementError, crossings, frequency, print_worst, read_wrdata
 
 REFERENCE_PERIOD = 1 / 26e6
 # the first window opens six reference cycles after en at the earliest
