@@ -101,7 +101,7 @@ Time of each long bench at one corner, from the `.ci/run` of this revision on 8 
 | settle | two transients of 410 ns | 6.3 to 7.7 min |
 | varactor | nine points of 107 ns | 3.9 to 4.1 min |
 
-The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 24 min 4 s of wall time and 176 CPU minutes on 8 cores.
+The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 23 min 56 s of wall time and 175 CPU minutes on 8 cores.
 
 ## Contents
 
