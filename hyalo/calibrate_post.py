@@ -26,6 +26,10 @@ def first_rise(time, signal, level, what):
     return edges[0]
 
 
+def band_at(data, index, vdd):
+    return sum(int(data[f"v(band{bit})"][index] > vdd / 2) << bit for bit in range(3))
+
+
 def trials(data, enabled, vdd):
     """Band and count of each trial, counting the divider's rising edges in each window as the logic does."""
     time = data["time"]
@@ -37,8 +41,7 @@ def trials(data, enabled, vdd):
     for trial in range(3):
         opens = msb[0] + (1 + trial * TRIAL_CYCLES) * REFERENCE_PERIOD
         closes = opens + WINDOW_CYCLES * REFERENCE_PERIOD
-        sample = np.searchsorted(time, opens + 1e-9)
-        band = sum(int(data[f"v(band{bit})"][sample] > vdd / 2) << bit for bit in range(3))
+        band = band_at(data, np.searchsorted(time, opens + 1e-9), vdd)
         count = count_edges(time, data["v(div_out)"], [(opens, closes)], vdd / 2)[0]
         results.append((band, count))
     return results
@@ -71,7 +74,7 @@ def main():
         raise MeasurementError(f"done at {done * 1e6:.3f} us leaves no window before the charge pump returns")
 
     after = np.searchsorted(time, done + 10e-9)
-    band = sum(int(data[f"v(band{bit})"][after] > vdd / 2) << bit for bit in range(3))
+    band = band_at(data, after, vdd)
     print(f"band {band} chosen")
     print_figure("band", band)
 

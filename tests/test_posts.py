@@ -31,6 +31,16 @@ def write_wrdata(path, time, columns):
     return path
 
 
+def zero_column(path, name):
+    """Set one column of a written wrdata file to zero throughout."""
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index(name)
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0.00000000e+00"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+
+
 def figures(text):
     found = {}
     for line in text.splitlines():
@@ -397,13 +407,7 @@ def test_calibrate_trials(tmp_path, monkeypatch, capsys):
 
 def test_calibrate_no_msb(tmp_path, monkeypatch, capsys):
     write_calibrate(tmp_path, 2068.0, 2226.5)
-    data = (tmp_path / "calibrate.txt").read_text().splitlines()
-    names = data[0].split()
-    column = names.index("v(band2)")
-    rows = [line.split() for line in data[1:]]
-    for row in rows:
-        row[column] = "0.00000000e+00"
-    (tmp_path / "calibrate.txt").write_text("\n".join([data[0]] + [" ".join(row) for row in rows]) + "\n")
+    zero_column(tmp_path / "calibrate.txt", "v(band2)")
     with pytest.raises(MeasurementError, match="msb is never set"):
         run(calibrate_post, tmp_path, monkeypatch, capsys)
 

@@ -3,7 +3,7 @@ import pytest
 
 from hyalo import settle_post
 from hyalo.measure import MeasurementError
-from test_posts import VDD, ramp, run, run_module, written, write_wrdata
+from test_posts import VDD, ramp, run, run_module, written, write_wrdata, zero_column
 
 EN_RISE = 10e-9
 SETTLED_MHZ = 2140.0
@@ -63,11 +63,6 @@ def test_run_stopped_before_settling_fails(tmp_path, monkeypatch, capsys):
 def test_en_never_rising_fails(tmp_path, monkeypatch, capsys):
     write_start(tmp_path, "1.0", 1.0)
     write_start(tmp_path, "0.2", 1.0)
-    text = (tmp_path / "settle_0.2").read_text().splitlines()
-    column = text[0].split().index("v(en)")
-    rows = [line.split() for line in text[1:]]
-    for row in rows:
-        row[column] = "0.00000000e+00"
-    (tmp_path / "settle_0.2").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    zero_column(tmp_path / "settle_0.2", "v(en)")
     with pytest.raises(MeasurementError, match="en never rises"):
         run(settle_post, tmp_path, monkeypatch, capsys)
