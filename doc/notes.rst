@@ -114,7 +114,9 @@ On the schematic the copies agree within 0.0001 %, and every figure of the four
 benches is unchanged in the six digits printed, but for the residual of the
 tailnoise current trim, which stays near 1e-5 %. The tank bench idles its tail copy
 after the operating point: left running, it moved the transient's time steps and
-the tank figures by up to 0.06 MHz.
+the tank figures by up to 0.06 MHz. The model bench keeps its own lone copies, with a
+sense source in each drain for ``.noise``, and stops when a copy's current is more
+than 1 % off the tail current, or half of it, in the same way.
 
 Phase noise from the bias nodes
 -------------------------------

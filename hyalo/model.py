@@ -51,10 +51,12 @@ POINT_WINDOW = (90e-9, 120e-9)
 # injected currents: into vgn, into the tail gate and into the common source
 PERTURBATIONS = {"vgn": 5e-6, "tail_gate": 3e-6, "common": 50e-6}
 
-# lone kit devices of the core's sizes, biased at the core's node voltages
+# lone kit devices of the core's sizes, biased at the core's node voltages; their currents are held
+# to the tail current, as bench/core_copies.sp's are, so that a size that no longer matches fails
 PAIR_NMOS = "sg13_lv_nmos w=64u l=0.13u ng=8"
 PAIR_PMOS = "sg13_lv_pmos w=150u l=0.13u ng=15"
 TAIL = "sg13_lv_nmos w=150u l=0.3u ng=15"
+MAX_COPY_ERROR_PCT = 1.0
 
 # a switching pair hands the tail's noise near twice the carrier to the tank through
 # the fundamental of a square wave, (2 / pi)^2 of its power
@@ -330,9 +332,16 @@ def noise_deck(corner, band, tune, f0):
         "let gm_n = @n.xln.nsg13_lv_nmos[gm]",
         "let gm_p = @n.xlp.nsg13_lv_pmos[gm]",
         "let id_tail = i(vlt_sense)",
+        "let id_nmos = abs(i(vln_sense))",
+        "let id_pmos = abs(i(vlp_sense))",
+        "* the tail current through the degeneration coil, which stays a schematic",
+        "let coil_current = i(l.xdut.xdegen.l1) + @r.xdut.xdegen.rp[i]",
         "echo \"gm_n = $&gm_n\"",
         "echo \"gm_p = $&gm_p\"",
         "echo \"id_tail = $&id_tail\"",
+        "echo \"id_nmos = $&id_nmos\"",
+        "echo \"id_pmos = $&id_pmos\"",
+        "echo \"coil_current = $&coil_current\"",
     ]
     # a single-point noise run leaves its spectrum as the current plot
     runs = [("tail_gate", "v(xdut.tail_gate)", "vtune_src", OFFSET),
@@ -373,9 +382,16 @@ def noise_deck(corner, band, tune, f0):
     return text
 
 
-NOISE_FIGURES = ["gm_n", "gm_p", "id_tail", "f_small_signal", "g_total", "coupling", "db_dw",
+NOISE_FIGURES = ["gm_n", "gm_p", "id_tail", "id_nmos", "id_pmos", "coil_current", "f_small_signal", "g_total", "coupling", "db_dw",
                  "density_tail_gate", "density_pair_gates", "density_varactor_gates",
                  "density_vgn", "density_tail_device", "density_nmos_f0", "density_pmos_f0", "density_tail_2f0"]
+
+
+def copy_error_pct(values):
+    """Largest error of the lone copies' drain currents against the tail current, or half of it for a pair device."""
+    tail = values["coil_current"]
+    return 100 * max(abs(values["id_tail"] / tail - 1), abs(2 * values["id_nmos"] / tail - 1),
+                     abs(2 * values["id_pmos"] / tail - 1))
 
 
 def band_terms(corner, band, table):
@@ -406,6 +422,10 @@ def band_terms(corner, band, table):
     # run-mode noise and the tank at the same point
     folder, log = simulate(corner, f"band{band}_noise", noise_deck(corner, band, tunes[CARRIER_MHZ], base["mhz"] * 1e6))
     values = figures(log, NOISE_FIGURES)
+    copy_error = copy_error_pct(values)
+    if not copy_error <= MAX_COPY_ERROR_PCT:
+        raise MeasurementError(f"band {band}: a lone device copy's current is {copy_error:.3g} % off the core's, "
+                               "so its size no longer matches the core")
     f0 = base["mhz"] * 1e6
     g_negative = (values["gm_p"] + values["gm_n"] * values["coupling"]) / 2
     g_loss = values["g_total"] + g_negative
@@ -433,7 +453,8 @@ def band_terms(corner, band, table):
         "vtune_v": tunes[CARRIER_MHZ], "f0_mhz": base["mhz"], "amplitude_v": base["amplitude"], "rp_ohm": rp, "q": q,
         "noise_factor": noise_factor, "tuning_slope_mhz_per_v": tuning_slope / 1e6,
         "k_pair_gates_mhz_per_v": k_pair / 1e6, "k_tail_gate_mhz_per_v": k_tail_gate / 1e6,
-        "k_tail_current_mhz_per_ma": k_common / 1e9, "tail_current_ma": values["id_tail"] * 1e3,
+        "k_tail_current_mhz_per_ma": k_common / 1e9, "tail_current_ma": values["coil_current"] * 1e3,
+        "copy_error_pct": copy_error,
         "tail_device_pa": values["density_tail_device"] * 1e12,
         "tail_gate_nv": values["density_tail_gate"] * 1e9, "pair_gates_nv": values["density_pair_gates"] * 1e9,
         "varactor_gates_nv": values["density_varactor_gates"] * 1e9, "vgn_nv": values["density_vgn"] * 1e9,

@@ -55,3 +55,14 @@ def test_corner_needs_the_sign_off_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasurementError, match="SIGNOFF_HEADER"):
         model.Corner()
+
+
+@pytest.mark.parametrize("tail, nmos, pmos, expected", [
+    (1.6e-3, 0.8e-3, 0.8e-3, 0.0),
+    (1.6e-3, 0.8e-3, 0.84e-3, 5.0),
+    (1.68e-3, 0.8e-3, 0.8e-3, 5.0),
+    (1.6e-3, 0.76e-3, 0.8e-3, 5.0),
+])
+def test_copy_error_picks_the_worst_copy(tail, nmos, pmos, expected):
+    values = {"coil_current": 1.6e-3, "id_tail": tail, "id_nmos": nmos, "id_pmos": pmos}
+    assert model.copy_error_pct(values) == pytest.approx(expected, abs=1e-9)
