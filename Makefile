@@ -3,7 +3,10 @@ PYTHON ?= python3
 CONFIG := signoff/hyalo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic test reset crossings clean
+.PHONY: all tables logic layout extracted test reset crossings clean
+
+# gdstk and KLayout's module in one interpreter: a venv over KLayout's python, made by .ci/run
+LAYOUT_PYTHON ?= build/venv/bin/python
 
 all: logic
 	signoff sim $(CONFIG) calibrate --corner tt
@@ -27,8 +30,25 @@ build/logic/band_select_cosim.so: rtl/band_select_cosim.sv rtl/band_select.sv
 	cd build/logic && ngspice vlnggen -- --build-jobs 1 band_select_cosim.v ../../rtl/band_select.sv > vlnggen.log 2>&1
 	test -s $@
 
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py layout/kit.py
+	@test -x $(LAYOUT_PYTHON) || { echo "missing $(LAYOUT_PYTHON): see .ci/run" >&2; exit 1; }
+	$(LAYOUT_PYTHON) layout/core.py $@
+
+# Magic's netlist with each device's fingers joined, which the models configuration simulates
+extracted: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/gds/core.gds circuit/core.sp tools/merge_fingers.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice $@
+
+doc/plots/core_layout.png: build/gds/core.gds tools/layout_png.py
+	mkdir -p doc/plots
+	$(LAYOUT_PYTHON) tools/layout_png.py $< $@ 700
+
 # every configuration runs, and any failure fails the target
-test: logic tables
+test: logic tables layout extracted
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -44,5 +64,5 @@ reset:
 
 # shortest benches at the crossings of the ranges, outside CI
 CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank settle model
-crossings: logic
+crossings: logic layout extracted
 	for bench in $(CROSSING_BENCHES); do signoff sim tools/crossings.toml $$bench || exit 1; done

@@ -54,7 +54,7 @@ PERTURBATIONS = {"vgn": 5e-6, "tail_gate": 3e-6, "common": 50e-6}
 # lone kit devices of the core's sizes, biased at the core's node voltages; their currents are held
 # to the tail current, as bench/core_copies.sp's are, so that a size that no longer matches fails
 PAIR_NMOS = "sg13_lv_nmos w=64u l=0.13u ng=8"
-PAIR_PMOS = "sg13_lv_pmos w=150u l=0.13u ng=15"
+PAIR_PMOS = "sg13_lv_pmos w=150u l=0.13u ng=20"
 TAIL = "sg13_lv_nmos w=150u l=0.3u ng=15"
 MAX_COPY_ERROR_PCT = 1.0
 
