@@ -61,9 +61,9 @@ xcfix2 tank_n tank_p cap_cmim w=15.5u l=15.5u
 xtail common tail_gate tail_source vss sg13_lv_nmos w=150u l=0.3u ng=15
 * 0.5 pF, 1.2 times the tail's gate capacitance
 xctg tail_gate vss cap_cmim w=18u l=18u
-* 0.22 pF brings the source node to about 0.41 pF, resonant with the
-* degeneration coil near 4.28 GHz. The tail alone puts only 0.18 pF there.
-xcts tail_source vss cap_cmim w=12u l=12u
+* 0.18 pF tunes the source node with the degeneration coil to 4.28 GHz on the
+* extracted core (tailnoise bench). The tail alone puts only 0.18 pF there.
+xcts tail_source vss cap_cmim w=11u l=11u
 * 2 pF on the common source holds the tail's drain up while a pair device
 * conducts in reverse near the bottom of the swing
 xccs common vss cap_cmim w=36u l=36u

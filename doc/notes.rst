@@ -193,3 +193,54 @@ corner and vtune 0.2 V: the swing reaches full size by 30 ns, but the frequency
 still rises with a time constant of about 20 ns there, close to the varactor gates'.
 The first window now opens at 80 ns, where the halves differ by 0.27 MHz. A band
 switch leaves at most 0.16 MHz after 30 ns.
+
+Drawing the core
+----------------
+
+The first drawings of ``layout/core.py`` failed these checks, each mended in the script:
+
+- Via arrays of more than three by three failed V2.b1 to V4.b1, which ask for 0.29 um
+  between vias in one direction. ``Drawing.vias`` now widens the space in x for such
+  arrays.
+- A lone dummy finger's gate line (0.26 by 0.26 um) failed the Metal1 area rule, and
+  its gap to the strips left 0.045 um notches. A dummy now joins its gate line and
+  both strips on one Metal1 shape.
+- The tail_source strap, drawn from x = 5.3 um, abutted the end of the tail's gate
+  band at the same x, and LVS found tail_gate and tail_source shorted. The strap now
+  leaves the source band 0.7 um past the gate band's end.
+- The left enable clamp took the strip roles of the right one, so its source jumper
+  to the tie column crossed its drain strip and shorted gate_n2 to vss. DRC passed.
+  The strips are now chosen by the side of the tie column, and the slip is kept as the
+  planted layout fault ``clamp_strips_swapped``.
+- The two columns of ties beside the nmos pair reached the row of ties under the tail
+  only through the substrate, which LVS refuses for the clamps' sources. Metal1 now
+  joins them.
+
+Fingers in Magic's netlist
+--------------------------
+
+Magic writes every finger of a multi-finger PCell as its own instance with ng = 1, so
+the extracted core held 251 MOS instances against 22 in the schematic, and one tank
+transient took about 9 minutes at tt against about 3 minutes on the schematic. The
+kit's model card also charges each instance its own share of extrinsic capacitance
+(parameters divided by ng, such as CFRW): at tt, 0.6 V on gate and drain, an nmos of
+64 um in 8 fingers has 56.4 fF of gate capacitance as one instance and 78.8 fF as
+eight instances of one finger, with the same drain current. On Magic's netlist the
+loop gain bench read the nmos pair's gate coupling as 0.882 and the top band's
+small-signal resonance at 2.385 GHz (tt, 85 C, 1.14 V), against 0.913 and 2.463 GHz
+with each PCell as one instance of its ng fingers, as the schematic and the kit's
+model card treat it.
+
+``tools/merge_fingers.py`` joins the fingers of each device in Magic's netlist (same
+model, length, gate, bulk and pair of diffusion nets) into one instance of their total
+width and count, with the junction area and perimeter of each net summed, and keeps
+every wiring capacitor. ``signoff/hyalo.toml`` simulates that netlist
+(``extracted``), and ``signoff/core.toml`` keeps Magic's own, whose loop gain row
+passes on it too.
+
+Tail source after extraction
+----------------------------
+
+On the extracted core the tail's source node resonated at 4.09 GHz (tt), since the
+wiring adds about 25 fF there. ``xcts`` went from 12 um to 11 um (0.22 to 0.18 pF),
+which puts the resonance at 4.26 GHz and the tail noise reduction at 10.3 dB (tt).

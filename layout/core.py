@@ -63,13 +63,11 @@ def pmos_pair(d, kit):
         piece.gate_vias()
 
     # dummies, drain, gate and source on vdd
-    dummies = []
     for x in (left - gap - 0.81, right + gap):
         dummy = Mos(d, kit, "pmos", w / ng, l, 1, x, y, gate="top")
         dummy.tie_gate()
         for i in (0, 1):
             dummy.pad(i, *vdd_band)
-        dummies.append(dummy)
     d.rect("Metal2", left - 0.05, tank_n_band[0], BUS[1], tank_n_band[1])
     d.rect("Metal2", -BUS[1], tank_p_band[0], right + 0.05, tank_p_band[1])
     edge = right + gap + 0.81 + 0.8
@@ -92,7 +90,6 @@ def pmos_pair(d, kit):
     d.stack("Metal2", "TopMetal1", -BUS[1], tank_p_band[0], -BUS[0], tank_p_band[1])
     d.stack("Metal2", "TopMetal1", BUS[0], tank_n_band[0], BUS[1], tank_n_band[1])
     d.label("vdd", "Metal2", 0.0, (rail[0] + rail[1]) / 2)
-    return {"rail": rail, "bottom": y - 1.3}
 
 
 def cap(d, kit, side, x, y):
@@ -170,9 +167,9 @@ def tail(d, kit, common_band):
 def pair_gates(d, kit, nmos):
     """Coupling caps, gate resistors and enable clamps of the nmos pair, mirrored."""
     side = 25.8
-    xcn2 = cap(d, kit, side, -30.6 - side, -30.0)
-    xcn1 = cap(d, kit, side, 30.6, -30.0)
-    for sign, plates, band in ((-1, xcn2, nmos["gate_n2"]), (1, xcn1, nmos["gate_n1"])):
+    cap(d, kit, side, -30.6 - side, -30.0)
+    cap(d, kit, side, 30.6, -30.0)
+    for sign, band in ((-1, nmos["gate_n2"]), (1, nmos["gate_n1"])):
         # bottom plate to the gate band
         x0, x1 = sorted((sign * 28.4, sign * 29.6))
         centre = (band[0] + band[1]) / 2
@@ -220,7 +217,7 @@ def pair_gates(d, kit, nmos):
 def tail_caps(d, kit, tail_nets):
     """xctg and xcts side by side below the tail, xccs below them, bottom plates on vss."""
     xctg = cap(d, kit, 18.0, -20.4, -60.6)
-    xcts = cap(d, kit, 12.0, 3.1, -54.6)
+    xcts = cap(d, kit, 11.0, 3.1, -53.6)
     xccs = cap(d, kit, 36.0, -18.0, -100.6)
 
     # tail_gate and tail_source leave their bands at the side, common climbs through the middle
@@ -301,14 +298,14 @@ def varactors(d, kit, sign):
     # top plate to the tank bus
     x0, x1 = sorted((sign * 31.5, sign * BUS[0]))
     d.rect("TopMetal1", x0, -80.0, x1, -76.0)
-    return x - 1.8 if sign < 0 else x + width + 1.8
 
 
 def bank_unit(library, kit):
     """One lsb: a cap_cmim each side, the nmos switch between, three rppd segments each side."""
     cell = library.new_cell("bank_unit")
     d = Drawing(cell)
-    caps = [cap(d, kit, 11.0, -20.4, 1.0), cap(d, kit, 11.0, 9.4, 1.0)]
+    cap(d, kit, 11.0, -20.4, 1.0)
+    cap(d, kit, 11.0, 9.4, 1.0)
     switch = Mos(d, kit, "nmos", 20.0, 0.13, 2, -0.66, 1.5, gate="bottom")
     top = switch.top
     line = (13.17, 13.57)
@@ -324,7 +321,7 @@ def bank_unit(library, kit):
     d.stack("Metal2", "Metal3", 1.0, line[0], 1.6, line[1])
     d.rect("Metal3", 1.0, 5.0, 1.6, line[1])
     d.rect("Metal2", 1.0, line[0], 8.6, line[1])
-    for sign, plates in ((-1, caps[0]), (1, caps[1])):
+    for sign in (-1, 1):
         x0, x1 = sorted((sign * 7.6, sign * 8.6))
         d.stack("Metal2", "Metal5", x0, line[0] - 0.4, x1, line[1])
         d.rect("Metal5", x0, 12.0, sign * 9.0, line[1])
@@ -382,7 +379,7 @@ def fixed_caps(d, kit, top):
     side = 15.5
     for k, sign in enumerate((-1, 1)):
         y = top - (side + 2.5) * (k + 1)
-        plates = cap(d, kit, side, -side / 2, y)
+        cap(d, kit, side, -side / 2, y)
         x0, x1 = sorted((sign * BUS[1], sign * (side / 2 - 1.0)))
         d.rect("TopMetal1", x0, y + 4.0, x1, y + side - 4.0)
         x0, x1 = sorted((-sign * BUS[1], -sign * (side / 2)))

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
-"""Join the fingers of each drawn MOS device in Magic's extracted netlist.
-
-Magic writes every finger as its own instance, which multiplies the transient time of the
-core by about three. Fingers with the same model, length, gate, bulk and drain and source nets
-(either way round) become one instance of their total width with ng fingers, and the junction
-areas and perimeters of each net are summed, so the terminals see the same diffusion. Every
-other line, the wiring capacitance among them, is copied unchanged.
-"""
+# Magic writes each finger of a multi-finger PCell as its own instance, which the kit's model
+# card charges its own extrinsic capacitance and which triples the core's transient time. The
+# fingers of one device (same model, length, gate, bulk and pair of diffusion nets, either way
+# round) become one instance of their total width and count, with each net's junction area
+# and perimeter summed; every other line, the wiring capacitance among them, is kept.
 import re
 import sys
 from collections import OrderedDict

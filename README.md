@@ -75,14 +75,39 @@ Each block's shortest bench, the settle bench and the model bench were also run 
 
 The model's frequency prediction and its agreement row, the logic's bench and flow rows and the layout are not built yet. They are listed in `signoff/pending`, which CI prints.
 
+## Layout
+
+![core layout](doc/plots/core_layout.png)
+
+The core (pair, varactors, bank with its switches and bias resistors, tail device and their capacitors) is drawn by `layout/core.py`, which places the kit's PCells, each rendered alone by KLayout, and draws the wiring with gdstk into `build/gds/core.gds` (`make layout`). The coils stay lumped models outside it and connect at tank_p, tank_n and tail_source.
+
+The pmos pair sits at the top in one vdd well. Each of its devices is drawn as two halves of ten fingers, placed a b b a about the differential axis with a shorted dummy at each end. One device's gates are strapped above the row and the other's below it, so each tank net meets one device's drains and the other's gates on its own side of the row. The nmos pair below follows the same pattern (halves of four fingers), between two columns of substrate ties. The tail device lies under the pair's common source and reaches it through four Metal3 straps of 1.2 um, and its gate, source and common-source capacitors lie below it. The seven bank units are stacked along the axis in the order of bits 2, 1, 2, 0, 2, 1, 2, each with its tank_p capacitor on the left, its tank_n capacitor on the right and the switch between them, and the fixed capacitor is split into two halves whose plates are crossed. The varactors and their coupling capacitors sit on either side, mirrored, and the nmos pair's coupling capacitors above them. The tank nets run on two TopMetal1 buses, 3 um wide, either side of the bank. The side columns below the varactors' capacitors are empty, and the level above can place the bias block's filter capacitors there.
+
+| Figure | Value | Run |
+|---|---|---|
+| area (bounding box) | 44,564 um2 | `signoff run signoff/core.toml` in `.ci/run`, figure core.area_um2 |
+| wiring capacitance, all nets | 768 fF | the same run, figure core.wiring_fF (Magic, capacitance only) |
+| wiring capacitance on tank_p, tank_n | 107 fF, 109 fF | `signoff extract signoff/core.toml core`, summed from the netlist |
+| MOS instances | 251 in Magic's netlist, 18 after the fingers are joined | the same netlist |
+| DRC, LVS | zero errors, match | `signoff run signoff/core.toml` |
+| own LU.b and wide-line spacing counts | 0 and 0 | the same run, bench rules (`python3 -m hyalo.rules`) |
+
+Of tank_p's 107 fF, 46 fF is to vss, 23 fF to vdd, 10 fF to the common source and 8.6 fF to tank_n. A test cell of one cap_cmim and a tie, extracted the same way, shows 0.035 fF per um of top-plate edge from the top plate to the substrate (7.9 fF for the 55.5 um capacitor, 1.4 fF for 11 um), although the bottom plate reaches 1.06 um past the top plate on every side. For the top plates on tank_p (xcv1, xcn2, the seven bank units' and xcfix1's) that gives 23.7 fF of its 46 fF to vss, which the bottom plates shield in the real stack. A hand estimate of the rest from the kit's layer stack (TopMetal1 2 um thick at 7.0 um over the substrate, Metal2 at 2.0 um) gives 24 fF for the TopMetal1 bus with its fringes, 12 fF for its tabs to the capacitors, 10 fF for the Metal2 bands in the pair rows and 6 fF for xcfix2's bottom plate, 52 fF in all, against the 83 fF that Magic gives besides the top plates' share. Most of the difference is the lateral coupling inside the pair rows, which the estimate leaves out. The simulations keep Magic's values, so the top plates' share puts about 12 fF of differential capacitance too much on the tank (0.65 % of its 1.84 pF), and their frequencies read about 0.3 % (7 MHz) low.
+
+Magic writes each finger of a multi-finger PCell as its own instance, which triples the transient time of the core and, through the kit's model card, adds extrinsic capacitance to every finger (`doc/notes.rst`). `tools/merge_fingers.py` joins each device's fingers in Magic's netlist into one instance of the kit's multi-finger device and keeps every wiring capacitor (`make extracted`). `signoff/hyalo.toml` simulates that netlist, and `signoff/core.toml` judges its loop gain row on Magic's own.
+
 ## Use
 
-The project needs these tools on the path: ngspice 45 with the IHP OSDI models, Verilator 5 (through `ngspice vlnggen`), Icarus Verilog 13, GNU make, Python 3.11 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While items stay open, its last line is SIGNOFF OPEN.
+The project needs these tools on the path: ngspice 45 with the IHP OSDI models, Verilator 5 (through `ngspice vlnggen`), Icarus Verilog 13, GNU make, Python 3.11 with numpy, scipy, gdstk and pytest, KLayout's Python module (in `$PYTHON_EXE`, default `/opt/eda/bin/python3`, which `.ci/run` extends with gdstk in `build/venv`), Magic and netgen (which `signoff` runs), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While items stay open, its last line is SIGNOFF OPEN.
 
 | Command | Action |
 |---|---|
 | `make` | builds the logic for d_cosim and runs the whole circuit with its logic at the typical corner (`signoff sim signoff/hyalo.toml calibrate --corner tt`), printing its figures |
-| `make test` | the test command: builds the logic and the sizing tables, runs pytest, then `signoff run` on every configuration in `signoff/` (each `*.toml` but the `*.limits.toml`), and fails if any of them fails |
+| `make test` | the test command: builds the logic, the sizing tables, the layout and its extraction, runs pytest, then `signoff run` on every configuration in `signoff/` (each `*.toml` but the `*.limits.toml`), and fails if any of them fails |
+| `make layout` | draws the core into `build/gds/core.gds` |
+| `make extracted` | extracts the core with `signoff extract` and joins each device's fingers into `build/extracted/core_merged.spice` |
+| `make doc/plots/core_layout.png` | renders the layout plot |
+| `python3 -m hyalo.rules build/gds/core.gds core` | counts the layout's violations of LU.b (every part of N+ outside a well within 20 um of a substrate tie) and of the wide-line spacing rules, with the worst case of each |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI |
 | `make tables` | gm/ID and delay tables in `build/tables/` (the sizes in `circuit/` cite them); the gm/ID rows carry the gate-referred noise at 1 MHz and 10 kHz of 1 um2 of gate |
 | `signoff sim signoff/hyalo.toml BENCH --corner tt` | one bench at one corner while designing |
@@ -108,10 +133,11 @@ The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same dec
 | Folder | Contents |
 |---|---|
 | `circuit/` | hand-written subcircuits, one block a file, each size with its reason |
+| `layout/` | the core's layout script and its drawing helpers |
 | `rtl/` | band-select logic and its d_cosim wrapper |
 | `bench/` | ngspice testbenches and their includes (LO load, start-up noise, the logic's d_cosim instance, lone copies of core devices) |
 | `hyalo/` | measurement code, the phase-noise arithmetic and the benches' post scripts |
-| `tools/` | generators of the sizing tables and of the start-up noise source |
-| `tests/` | pytest tests, the logic's Icarus and Verilator benches, the planted fault |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `tools/` | generators of the sizing tables and of the start-up noise source, the netlist's finger merge, the layout plot |
+| `tests/` | pytest tests, the logic's Icarus and Verilator benches, the planted faults |
+| `signoff/` | sign-off configurations (the models configuration and the drawn core alone), the locked limits and the open items |
 | `doc/` | design review, design notes and the crossings run |
