@@ -51,10 +51,11 @@ xbit2b tank_p tank_n bank2 bankn2 vss bank_unit
 xbit2c tank_p tank_n bank2 bankn2 vss bank_unit
 xbit2d tank_p tank_n bank2 bankn2 vss bank_unit
 
-* fixed capacitance, sets the band centre; two halves with their plates
-* crossed, so that each tank net has one top and one bottom plate
-xcfix1 tank_p tank_n cap_cmim w=15.5u l=15.5u
-xcfix2 tank_n tank_p cap_cmim w=15.5u l=15.5u
+* fixed capacitance, sets the band centre on the extracted core between the
+* crossings' band edges; two halves with their plates crossed, so that each
+* tank net has one top and one bottom plate
+xcfix1 tank_p tank_n cap_cmim w=15.8u l=15.8u
+xcfix2 tank_n tank_p cap_cmim w=15.8u l=15.8u
 
 * tail, its gate bypassed locally so that it is ac ground at twice the carrier
 * 10 uA/um at 1.5 mA, gm/id 12, gmid lv_nmos tt L 0.3, 1:30 from the 5 um reference

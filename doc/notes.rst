@@ -244,3 +244,19 @@ Tail source after extraction
 On the extracted core the tail's source node resonated at 4.09 GHz (tt), since the
 wiring adds about 25 fF there. ``xcts`` went from 12 um to 11 um (0.22 to 0.18 pF),
 which puts the resonance at 4.26 GHz and the tail noise reduction at 10.3 dB (tt).
+
+Band centre after extraction
+----------------------------
+
+On the extracted core the frequencies came out about 1.2 % above the schematic's (band
+3 at vtune 0.6 V and tt: 2170.4 against 2143.7 MHz). The extracted devices are simulated
+with ``pre_layout = 0``, which in the kit's model card drops the estimate of layout
+parasitics that a schematic device carries. At tt and 2.14 GHz it takes one nmos pair
+device's gate capacitance from 78.1 to 54.2 fF (gate 0.6 V, drain 1.2 V) and one
+varactor's from 972 to 831 fF (gate 1.2 V, well 0.6 V), more than the wiring that the
+extraction adds.
+At the crossing of slow transistors with fast passives the lowest frequency was then
+1990.5 MHz against at most 2000 MHz (row ``cover_low``), while at fast transistors with
+slow passives the highest was 2329 MHz against at least 2280 MHz. The fixed capacitor's
+halves went from 15.5 to 15.8 um (28 fF more across the tank), which moves the band
+plan down by about 0.8 %.

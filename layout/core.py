@@ -376,7 +376,7 @@ def bank(d, library, kit, top):
 
 def fixed_caps(d, kit, top):
     """xcfix as two halves, plates crossed, so each tank net sees one top and one bottom plate."""
-    side = 15.5
+    side = 15.8
     for k, sign in enumerate((-1, 1)):
         y = top - (side + 2.5) * (k + 1)
         cap(d, kit, side, -side / 2, y)

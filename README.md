@@ -85,14 +85,14 @@ The pmos pair sits at the top in one vdd well. Each of its devices is drawn as t
 
 | Figure | Value | Run |
 |---|---|---|
-| area (bounding box) | 44,564 um2 | `signoff run signoff/core.toml` in `.ci/run`, figure core.area_um2 |
+| area (bounding box) | 44,668 um2 | `signoff run signoff/core.toml` in `.ci/run`, figure core.area_um2 |
 | wiring capacitance, all nets | 768 fF | the same run, figure core.wiring_fF (Magic, capacitance only) |
 | wiring capacitance on tank_p, tank_n | 107 fF, 109 fF | `signoff extract signoff/core.toml core`, summed from the netlist |
 | MOS instances | 251 in Magic's netlist, 18 after the fingers are joined | the same netlist |
 | DRC, LVS | zero errors, match | `signoff run signoff/core.toml` |
 | own LU.b and wide-line spacing counts | 0 and 0 | the same run, bench rules (`python3 -m hyalo.rules`) |
 
-Of tank_p's 107 fF, 46 fF is to vss, 23 fF to vdd, 10 fF to the common source and 8.6 fF to tank_n. A test cell of one cap_cmim and a tie, extracted the same way, shows 0.035 fF per um of top-plate edge from the top plate to the substrate (7.9 fF for the 55.5 um capacitor, 1.4 fF for 11 um), although the bottom plate reaches 1.06 um past the top plate on every side. For the top plates on tank_p (xcv1, xcn2, the seven bank units' and xcfix1's) that gives 23.7 fF of its 46 fF to vss, which the bottom plates shield in the real stack. A hand estimate of the rest from the kit's layer stack (TopMetal1 2 um thick at 7.0 um over the substrate, Metal2 at 2.0 um) gives 24 fF for the TopMetal1 bus with its fringes, 12 fF for its tabs to the capacitors, 10 fF for the Metal2 bands in the pair rows and 6 fF for xcfix2's bottom plate, 52 fF in all, against the 83 fF that Magic gives besides the top plates' share. Most of the difference is the lateral coupling inside the pair rows, which the estimate leaves out. The simulations keep Magic's values, so the top plates' share puts about 12 fF of differential capacitance too much on the tank (0.65 % of its 1.84 pF), and their frequencies read about 0.3 % (7 MHz) low.
+Of tank_p's 107 fF, 46 fF is to vss, 23 fF to vdd, 10 fF to the common source and 8.3 fF to tank_n. A test cell of one cap_cmim and a tie, extracted the same way, shows 0.035 fF per um of top-plate edge from the top plate to the substrate (7.9 fF for the 55.5 um capacitor, 1.4 fF for 11 um), although the bottom plate reaches 1.06 um past the top plate on every side. For the top plates on tank_p (xcv1, xcn2, the seven bank units' and xcfix1's) that gives 23.7 fF of its 46 fF to vss, which the bottom plates shield in the real stack. A hand estimate of the rest from the kit's layer stack (TopMetal1 2 um thick at 7.0 um over the substrate, Metal2 at 2.0 um) gives 24 fF for the TopMetal1 bus with its fringes, 12 fF for its tabs to the capacitors, 10 fF for the Metal2 bands in the pair rows and 6 fF for xcfix2's bottom plate, 52 fF in all, against the 83 fF that Magic gives besides the top plates' share. Most of the difference is the lateral coupling inside the pair rows, which the estimate leaves out. The simulations keep Magic's values, so the top plates' share puts about 12 fF of differential capacitance too much on the tank (0.65 % of its 1.84 pF), and their frequencies read about 0.3 % (7 MHz) low.
 
 Magic writes each finger of a multi-finger PCell as its own instance, which triples the transient time of the core and, through the kit's model card, adds extrinsic capacitance to every finger (`doc/notes.rst`). `tools/merge_fingers.py` joins each device's fingers in Magic's netlist into one instance of the kit's multi-finger device and keeps every wiring capacitor (`make extracted`). `signoff/hyalo.toml` simulates that netlist, and `signoff/core.toml` judges its loop gain row on Magic's own.
 
