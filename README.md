@@ -43,37 +43,39 @@ Frequency rises with vtune. One count of the target word is 13 MHz. The chosen b
 
 ## Results
 
-All figures come from `signoff run signoff/hyalo.toml` on the schematic (no layout yet), run by `.ci/run` on a clean clone of this revision, at the worst of the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, res and cap wcs) and fast (ff, 1.26 V, 85 C, res and cap bcs), and over three fixed-seed mismatch samples where the row asks for them. Each row names the bench that made it.
+All figures come from `.ci/run` on a clean clone of this revision (exit 0, SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/hyalo.toml`). In `signoff/hyalo.toml` the core is its extracted layout (Magic's capacitance extraction of `layout/core.py`'s drawing, with each device's fingers joined) and every other block is its schematic; `signoff` labels such rows "met on the schematic" because of those other blocks. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, res and cap wcs) and fast (ff, 1.26 V, 85 C, res and cap bcs), with three fixed-seed mismatch samples where the row asks for them. Each row names the bench that made it.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| function_typ, function, function_mismatch | calibrates and drives the LO | 1 at every corner and seed | all | calibrate | schematic with the logic |
-| cal_spare_low | at least 15 MHz | 84.9 MHz | fast | calibrate | schematic with the logic |
-| cal_spare_high | at least 15 MHz | 65.7 MHz | slow | calibrate | schematic with the logic |
-| cal_time | at most 1.5 us | 1.385 us | slow | calibrate | schematic with the logic |
-| power | at most 6 mW (typical) | 4.10 mW | tt | calibrate | schematic with the logic |
-| cover_low | at most 2000 MHz | 1915.7 MHz | fast | tank | schematic |
-| cover_high | at least 2280 MHz | 2331.5 MHz | slow | tank | schematic |
-| band_overlap | at least 0 MHz | 92.9 MHz | slow | tank | schematic |
-| swing | at least 0.5 V | 0.827 V | slow | tank | schematic |
-| tail_saturation | at least 0 mV | 86.7 mV | slow | tank | schematic |
-| loop_gain | at least 2.5 | 2.78 | slow, 1.14 V, 85 C | loopgain | schematic |
-| tail_noise | at least 5 dB | 9.40 dB | fast | tailnoise | schematic |
-| startup | at most 100 ns | 25.8 ns | slow, -20 C | startup | schematic |
-| lo_stability | at least 45 deg | 77.7 deg | slow | lostab | schematic |
-| phase_noise | at most -112 dBc/Hz | -113.3 dBc/Hz | slow | model | model, an estimate from .noise on the schematic |
-| phase_noise_stretch (stretch) | at most -118 dBc/Hz | -113.3 dBc/Hz, missed | slow | model | model, an estimate from .noise on the schematic |
+| function_typ, function, function_mismatch | calibrates and drives the LO | 1 at every corner and seed | all | calibrate | extracted core, other blocks schematic, with the logic |
+| cal_spare_low | at least 15 MHz | 99.8 MHz | slow | calibrate | extracted core, other blocks schematic, with the logic |
+| cal_spare_high | at least 15 MHz | 69.6 MHz | slow | calibrate | extracted core, other blocks schematic, with the logic |
+| cal_time | at most 1.5 us | 1.385 us | slow | calibrate | extracted core, other blocks schematic, with the logic |
+| power | at most 6 mW (typical) | 4.10 mW | tt | calibrate | extracted core, other blocks schematic, with the logic |
+| cover_low | at most 2000 MHz | 1933.7 MHz | fast | tank | extracted core, other blocks schematic |
+| cover_high | at least 2280 MHz | 2332.9 MHz | slow | tank | extracted core, other blocks schematic |
+| band_overlap | at least 0 MHz | 91.1 MHz | slow | tank | extracted core, other blocks schematic |
+| swing | at least 0.5 V | 0.828 V | slow | tank | extracted core, other blocks schematic |
+| tail_saturation | at least 0 mV | 85.4 mV | slow | tank | extracted core, other blocks schematic |
+| loop_gain | at least 2.5 | 2.80 | slow, 1.14 V, 85 C | loopgain | extracted core, other blocks schematic |
+| loop_gain (`signoff/core.toml`) | at least 2.5 | 2.76 | slow, 1.14 V, 85 C | loopgain | extracted core as Magic writes it, other blocks schematic |
+| tail_noise | at least 5 dB | 10.1 dB | fast | tailnoise | extracted core, bias schematic |
+| startup | at most 100 ns | 25.7 ns | slow, -20 C | startup | extracted core, other blocks schematic |
+| lo_stability | at least 45 deg | 77.7 deg | slow | lostab | schematic (no core) |
+| phase_noise | at most -112 dBc/Hz | -113.7 dBc/Hz | slow | model | model, an estimate from .noise on the extracted core |
+| phase_noise_stretch (stretch) | at most -118 dBc/Hz | -113.7 dBc/Hz, missed | slow | model | model, an estimate from .noise on the extracted core |
 | logic_reset | at most 0 | 0 | | reset | RTL in Icarus |
+| own_lu_b, own_wide_space (`signoff/core.toml`) | 0 | 0, 0 | | rules | drawn layout |
 | model_agreement | at most 0.5 % | not built | | model | model |
 | logic_bench, logic_checks, flow rows | | not built | | logic, flow | logic |
 
-The phase noise at 1 MHz is -113.5 dBc/Hz at tt, -113.3 dBc/Hz at slow and -114.1 dBc/Hz at fast, in the worst band that the search can choose at each corner. At slow (band 2, vtune 0.53 V) its terms are the tank and pair (Leeson, Q 8.6, noise factor 2.3) -126.2, the tail device's own noise through the pushing (40.8 pA/rtHz at 1 MHz, 62 MHz/mA) -114.9, the varactor gates -121.0, the pair's gates -125.1 and the tail gate -131.3 dBc/Hz. The tail device's term is the largest at every corner, and it keeps the stretch row out of reach (`doc/notes.rst` records the changes that were tried).
+The phase noise at 1 MHz is -113.8 dBc/Hz at tt, -113.7 dBc/Hz at slow and -114.4 dBc/Hz at fast, in the worst band that the search can choose at each corner. At slow (band 2, vtune 0.51 V) its terms are the tank and pair (Leeson, Q 8.6, noise factor 2.3) -126.3, the tail device's own noise through the pushing (40.8 pA/rtHz at 1 MHz, 58.7 MHz/mA) -115.4, the varactor gates -120.9, the pair's gates -125.2 and the tail gate -131.7 dBc/Hz. The tail device's term is the largest at every corner, and it keeps the stretch row out of reach (`doc/notes.rst` records the changes that were tried).
 
-The calibration chose band 3 at tt and fast and in each mismatch sample, and band 2 at slow. Each trial's count (band 4, then band 2, then band 3) lay within one count of the band's settled frequency at vcal divided by 13 MHz, as the model bench tabulates it in the same run: at tt 162, 169, 165 against 161.3, 168.7, 164.9; at slow 158, 166, 162 against 158.2, 165.9, 161.9; at fast 164, 172, 167 against 164.2, 171.1, 167.5. The project's own rows in `signoff/hyalo.toml` (operating-point margins, the lone device copies, a monotonic and settled varactor curve, the buffer tail's margin, settled tank windows, vtune settling, the frequency at the first count window (at most 0.16 MHz from its settled value), the bias's power-up (1.12 us at slow), the divider's ratio, the LO drive and the coil models' q) are all met.
+The calibration chose band 3 at tt and in each mismatch sample, band 2 at slow and band 4 at fast. Each trial's count lay within one count of the band's settled frequency at vcal divided by 13 MHz, as the model bench tabulates it in the same run: at tt (bands 4, 2, 3) 162, 169, 166 against 162.2, 169.4, 165.7; at slow (bands 4, 2, 3) 159, 166, 162 against 158.6, 166.2, 162.3; at fast (bands 4, 6, 5) 165, 159, 163 against 165.4, 159.3, 162.3. The project's own rows in `signoff/hyalo.toml` (operating-point margins, the lone device copies, a monotonic and settled varactor curve, the buffer tail's margin, settled tank windows, vtune settling, the frequency at the first count window (at most 0.17 MHz from its settled value), the bias's power-up (1.11 us at slow), the divider's ratio, the LO drive and the coil models' q) are all met.
 
-Each block's shortest bench, the settle bench and the model bench were also run at four crossings of the ranges outside CI (`make crossings`), with the results in `doc/crossings.rst`.
+Each block's shortest bench, the settle bench and the model bench were also run at four crossings of the ranges outside CI (`make crossings`), the core's benches on its extracted layout, with the results in `doc/crossings.rst`.
 
-The model's frequency prediction and its agreement row, the logic's bench and flow rows and the layout are not built yet. They are listed in `signoff/pending`, which CI prints.
+The model's frequency prediction and its agreement row, and the logic's bench and flow rows, are not built yet. They are listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
@@ -112,21 +114,21 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 | `make tables` | gm/ID and delay tables in `build/tables/` (the sizes in `circuit/` cite them); the gm/ID rows carry the gate-referred noise at 1 MHz and 10 kHz of 1 um2 of gate |
 | `signoff sim signoff/hyalo.toml BENCH --corner tt` | one bench at one corner while designing |
 
-`.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs the Python packages, makes `build/venv` over KLayout's python with gdstk, runs `make test` and prints `signoff/pending`.
 
 ## Run times
 
-Time of each long bench at one corner, from the `.ci/run` of this revision on 8 cores: the model bench prints its own CPU time, and each other run is one ngspice process on one thread, whose wall time from its run folder is given (the other benches take under two minutes each).
+Time of each long bench at one corner, from the `.ci/run` of this revision on 8 cores: the model bench prints its own CPU time, and each other run is one ngspice process on one thread, whose wall time from its run folder is given. The runs shared the 8 cores with more processes than cores for most of the run, so each takes longer than it would alone (the other benches take under three minutes each).
 
 | Bench | Simulates | Time at one corner |
 |---|---|---|
-| calibrate | 1.59 us of the whole circuit with its logic in d_cosim | 10.5 to 10.7 min |
-| model | three 418 ns tables, six 120 ns points and a .noise run for each band that the search can choose | 11.8 CPU min (one band) to 17.2 CPU min (two bands), up to three processes at once |
-| tank | three transients of 402 ns | 7.7 to 9.9 min |
-| settle | two transients of 410 ns | 6.3 to 7.7 min |
-| varactor | nine points of 107 ns | 3.9 to 4.1 min |
+| calibrate | 1.59 us of the whole circuit with its logic in d_cosim | 14.3 to 14.7 min |
+| model | three 418 ns tables, six 120 ns points and a .noise run for each band that the search can choose | 18.3 to 18.9 CPU min (one band at each corner), up to three processes at once |
+| tank | three transients of 402 ns | 10.8 to 15.4 min |
+| settle | two transients of 410 ns | 7.4 to 11.2 min |
+| varactor | nine points of 107 ns | 9.4 to 9.6 min |
 
-The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 23 min 56 s of wall time and 175 CPU minutes on 8 cores.
+The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 36 min 59 s of wall time on 8 cores, against the 30 minutes that CI aims at and 23 min 56 s on the schematic core. The extracted core brings 730 wiring capacitors and its own configuration (`signoff/core.toml`, about 1.5 minutes), and joining each device's fingers keeps its transients near a third of the time that Magic's netlist takes (`doc/notes.rst`).
 
 ## Contents
 
