@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/hyalo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic layout extracted test reset crossings clean
+.PHONY: all tables logic layout extracted test reset logic-bench crossings clean
 
 # gdstk and KLayout's module in one interpreter: a venv over KLayout's python, made by .ci/run
 LAYOUT_PYTHON ?= build/venv/bin/python
@@ -61,6 +61,15 @@ reset:
 	mkdir -p $(RESET_DIR)
 	iverilog -g2012 -o $(RESET_DIR)/reset_tb.vvp tests/logic/reset_tb.sv rtl/band_select.sv
 	vvp -n $(RESET_DIR)/reset_tb.vvp
+
+# verilator self-checking bench, run by the sign-off bench "logic" in its own folder
+LOGIC_DIR ?= build/logic-bench
+logic-bench:
+	mkdir -p $(LOGIC_DIR)
+	verilator --binary --timing --no-sched-zero-delay -j 2 --Mdir $(LOGIC_DIR) --top-module band_select_bench \
+		-o band_select_bench tests/logic/band_select_bench.sv rtl/band_select.sv \
+		> $(LOGIC_DIR)/build.log 2>&1 || { cat $(LOGIC_DIR)/build.log; exit 1; }
+	$(LOGIC_DIR)/band_select_bench
 
 # shortest benches at the crossings of the ranges, outside CI
 CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank settle model
