@@ -67,15 +67,19 @@ All figures come from `.ci/run` on a clean clone of this revision (exit 0, SIGNO
 | logic_reset | at most 0 | 0 | | reset | RTL in Icarus |
 | own_lu_b, own_wide_space (`signoff/core.toml`) | 0 | 0, 0 | | rules | drawn layout |
 | model_agreement | at most 0.5 % | not built | | model | model |
-| logic_bench, logic_checks, flow rows | | not built | | logic, flow | logic |
+| logic_bench | at most 0 | 0 failed checks | | logic | RTL in Verilator |
+| logic_checks | at least 16 | 138 checks | | logic | RTL in Verilator |
+| flow rows | | not built | | flow | logic |
 
 The phase noise at 1 MHz is -113.8 dBc/Hz at tt, -113.7 dBc/Hz at slow and -114.4 dBc/Hz at fast, in the worst band that the search can choose at each corner. At slow (band 2, vtune 0.51 V) its terms are the tank and pair (Leeson, Q 8.6, noise factor 2.3) -126.3, the tail device's own noise through the pushing (40.8 pA/rtHz at 1 MHz, 58.7 MHz/mA) -115.4, the varactor gates -120.9, the pair's gates -125.2 and the tail gate -131.7 dBc/Hz. The tail device's term is the largest at every corner, and it keeps the stretch row out of reach (`doc/notes.rst` records the changes that were tried).
 
 The calibration chose band 3 at tt and in each mismatch sample, band 2 at slow and band 4 at fast. Each trial's count lay within one count of the band's settled frequency at vcal divided by 13 MHz, as the model bench tabulates it in the same run: at tt (bands 4, 2, 3) 162, 169, 166 against 162.2, 169.4, 165.7; at slow (bands 4, 2, 3) 159, 166, 162 against 158.6, 166.2, 162.3; at fast (bands 4, 6, 5) 165, 159, 163 against 165.4, 159.3, 162.3. The project's own rows in `signoff/hyalo.toml` (operating-point margins, the lone device copies, a monotonic and settled varactor curve, the buffer tail's margin, settled tank windows, vtune settling, the frequency at the first count window (at most 0.17 MHz from its settled value), the bias's power-up (1.11 us at slow), the divider's ratio, the LO drive and the coil models' q) are all met.
 
+The logic's own bench (`tests/logic/band_select_bench.sv`, built by Verilator) drives the RTL with ref_clk and with a div_clk at f(band)/4, where f is typed in from the model bench's settled frequencies of the extracted core at vtune 0.6 V (tt, slow and fast, from the CI run of 2e13287) and follows the band that the logic drives. It runs 33 searches: target 165 at each corner, targets one below, at and one above the exact count of five bands, targets beyond every band, and en falling mid-search at three points. In each it checks the chosen band against the search's rule, done at the 36th ref_clk edge after en, hold and div_en high from the 3rd to the 35th edge, and the band held after done, 138 checks in all.
+
 Each block's shortest bench, the settle bench and the model bench were also run at four crossings of the ranges outside CI (`make crossings`), the core's benches on its extracted layout, with the results in `doc/crossings.rst`.
 
-The model's frequency prediction and its agreement row, and the logic's bench and flow rows, are not built yet. They are listed in `signoff/pending`, which CI prints.
+The model's frequency prediction and its agreement row, and the flow rows, are not built yet. They are listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
@@ -110,6 +114,7 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 | `make extracted` | extracts the core with `signoff extract` and joins each device's fingers into `build/extracted/core_merged.spice` |
 | `make doc/plots/core_layout.png` | renders the layout plot |
 | `python3 -m hyalo.rules build/gds/core.gds core` | counts the layout's violations of LU.b (every part of N+ outside a well within 20 um of a substrate tie) and of the wide-line spacing rules, with the worst case of each |
+| `make logic-bench` | builds and runs the logic's self-checking Verilator bench, which prints failures and checks |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI |
 | `make tables` | gm/ID and delay tables in `build/tables/` (the sizes in `circuit/` cite them); the gm/ID rows carry the gate-referred noise at 1 MHz and 10 kHz of 1 um2 of gate |
 | `signoff sim signoff/hyalo.toml BENCH --corner tt` | one bench at one corner while designing |
