@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/hyalo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic layout extracted test reset crossings clean
+.PHONY: all tables logic layout extracted test reset crossings clean flow
 
 # gdstk and KLayout's module in one interpreter: a venv over KLayout's python, made by .ci/run
 LAYOUT_PYTHON ?= build/venv/bin/python
@@ -66,3 +66,8 @@ reset:
 CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank settle model
 crossings: logic layout extracted
 	for bench in $(CROSSING_BENCHES); do signoff sim tools/crossings.toml $$bench || exit 1; done
+
+# the band-select logic through the kit's stock OpenROAD flow, with its slack and violations
+FLOW_DIR ?= build/flow
+flow:
+	flow/run.sh $(FLOW_DIR)
