@@ -69,7 +69,9 @@ All figures come from `.ci/run` on a clean clone of this revision (exit 0, SIGNO
 | model_agreement | at most 0.5 % | not built | | model | model |
 | logic_bench | at most 0 | 0 failed checks | | logic | RTL in Verilator |
 | logic_checks | at least 16 | 138 checks | | logic | RTL in Verilator |
-| flow rows | | not built | | flow | logic |
+| flow_violations | at most 0 | 0 | | flow | logic, routed by the kit's stock OpenROAD flow |
+| flow_setup | at least 0 ns | 0.071 ns | slow library, 5 % derate | flow | logic, routed |
+| flow_hold | at least 0 ns | 0.067 ns | fast library, 5 % derate | flow | logic, routed |
 
 The phase noise at 1 MHz is -113.8 dBc/Hz at tt, -113.7 dBc/Hz at slow and -114.4 dBc/Hz at fast, in the worst band that the search can choose at each corner. At slow (band 2, vtune 0.51 V) its terms are the tank and pair (Leeson, Q 8.6, noise factor 2.3) -126.3, the tail device's own noise through the pushing (40.8 pA/rtHz at 1 MHz, 58.7 MHz/mA) -115.4, the varactor gates -120.9, the pair's gates -125.2 and the tail gate -131.7 dBc/Hz. The tail device's term is the largest at every corner, and it keeps the stretch row out of reach (`doc/notes.rst` records the changes that were tried).
 
@@ -79,7 +81,9 @@ The logic's own bench (`tests/logic/band_select_bench.sv`, built by Verilator) d
 
 Each block's shortest bench, the settle bench and the model bench were also run at four crossings of the ranges outside CI (`make crossings`), the core's benches on its extracted layout, with the results in `doc/crossings.rst`.
 
-The model's frequency prediction and its agreement row, and the flow rows, are not built yet. They are listed in `signoff/pending`, which CI prints.
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow (`flow/config.mk`, with the slow and fast libraries as its corners) against `flow/constraint.sdc`: div_clk at 1.6 ns (625 MHz, f/4 at the top of the fast corner's range), ref_clk at 26 MHz, and each crossing between them bounded by a maximum delay whose reason the file gives. The routed block is timed by OpenSTA at each library corner on its own with a 5 % derate. The worst setup path is the count's 8-bit increment in the div_clk domain at the slow library.
+
+The model's frequency prediction and its agreement row are not built yet. They are listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
@@ -104,7 +108,7 @@ Magic writes each finger of a multi-finger PCell as its own instance, which trip
 
 ## Use
 
-The project needs these tools on the path: ngspice 45 with the IHP OSDI models, Verilator 5 (through `ngspice vlnggen`), Icarus Verilog 13, GNU make, Python 3.11 with numpy, scipy, gdstk and pytest, KLayout's Python module (in `$PYTHON_EXE`, default `/opt/eda/bin/python3`, which `.ci/run` extends with gdstk in `build/venv`), Magic and netgen (which `signoff` runs), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While items stay open, its last line is SIGNOFF OPEN.
+The project needs these tools on the path: ngspice 45 with the IHP OSDI models, Verilator 5 (through `ngspice vlnggen`), Icarus Verilog 13, GNU make, Python 3.11 with numpy, scipy, gdstk and pytest, KLayout's Python module (in `$PYTHON_EXE`, default `/opt/eda/bin/python3`, which `.ci/run` extends with gdstk in `build/venv`), Magic and netgen (which `signoff` runs), OpenROAD, Yosys and OpenROAD-flow-scripts (in `$FLOW_HOME`, default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While items stay open, its last line is SIGNOFF OPEN.
 
 | Command | Action |
 |---|---|
@@ -115,6 +119,7 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 | `make doc/plots/core_layout.png` | renders the layout plot |
 | `python3 -m hyalo.rules build/gds/core.gds core` | counts the layout's violations of LU.b (every part of N+ outside a well within 20 um of a substrate tie) and of the wide-line spacing rules, with the worst case of each |
 | `make logic-bench` | builds and runs the logic's self-checking Verilator bench, which prints failures and checks |
+| `make flow` | takes the logic through the stock OpenROAD flow in `build/flow` and prints its violations and worst slacks |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI |
 | `make tables` | gm/ID and delay tables in `build/tables/` (the sizes in `circuit/` cite them); the gm/ID rows carry the gate-referred noise at 1 MHz and 10 kHz of 1 um2 of gate |
 | `signoff sim signoff/hyalo.toml BENCH --corner tt` | one bench at one corner while designing |
@@ -141,6 +146,7 @@ The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same dec
 |---|---|
 | `circuit/` | hand-written subcircuits, one block a file, each size with its reason |
 | `layout/` | the core's layout script and its drawing helpers |
+| `flow/` | the logic's OpenROAD flow script, its configuration and constraints |
 | `rtl/` | band-select logic and its d_cosim wrapper |
 | `bench/` | ngspice testbenches and their includes (LO load, start-up noise, the logic's d_cosim instance, lone copies of core devices) |
 | `hyalo/` | measurement code, the phase-noise arithmetic and the benches' post scripts |
