@@ -75,7 +75,7 @@ All figures come from `.ci/run` on a clean clone of this revision (exit 0, SIGNO
 
 The phase noise at 1 MHz is -113.8 dBc/Hz at tt, -113.7 dBc/Hz at slow and -114.4 dBc/Hz at fast, in the worst band that the search can choose at each corner. At slow (band 2, vtune 0.51 V) its terms are the tank and pair (Leeson, Q 8.6, noise factor 2.3) -126.3, the tail device's own noise through the pushing (40.8 pA/rtHz at 1 MHz, 58.7 MHz/mA) -115.4, the varactor gates -120.9, the pair's gates -125.2 and the tail gate -131.7 dBc/Hz. The tail device's term is the largest at every corner, and it keeps the stretch row out of reach (`doc/notes.rst` records the changes that were tried).
 
-The calibration chose band 3 at tt and in each mismatch sample, band 2 at slow and band 4 at fast. Each trial's count lay within one count of the band's settled frequency at vcal divided by 13 MHz, as the model bench tabulates it in the same run: at tt (bands 4, 2, 3) 162, 169, 166 against 162.2, 169.4, 165.7; at slow (bands 4, 2, 3) 159, 166, 162 against 158.6, 166.2, 162.3; at fast (bands 4, 6, 5) 165, 159, 163 against 165.4, 159.3, 162.3. The project's own rows in `signoff/hyalo.toml` (operating-point margins, the lone device copies, a monotonic and settled varactor curve, the buffer tail's margin, settled tank windows, vtune settling, the frequency at the first count window (at most 0.17 MHz from its settled value), the bias's power-up (1.11 us at slow), the divider's ratio, the LO drive and the coil models' q) are all met.
+The calibration chose band 3 at tt and in each mismatch sample, band 2 at slow and band 4 at fast. Each trial's count lay within one count of the band's settled frequency at vcal divided by 13 MHz, as the model bench tabulates it in the same run: at tt (bands 4, 2, 3) 162, 169, 166 against 162.2, 169.4, 165.7; at slow (bands 4, 2, 3) 159, 166, 162 against 158.6, 166.2, 162.3; at fast (bands 4, 6, 5) 165, 159, 163 against 165.4, 159.3, 162.3. The project's own rows in `signoff/hyalo.toml` (operating-point margins, the lone device copies, a monotonic and settled varactor curve, the buffer tail's margin, settled tank windows, vtune settling, the frequency at the first count window (at most 0.17 MHz from its settled value), the bias's power-up (1.11 us at slow), the run-mode noise at 1 MHz on the tail gate (0.71 nV/rtHz worst, at fast, against 1.0) and on vgn (5.2 nV/rtHz at fast, against 7.0), the divider's ratio, the LO drive and the coil models' q) are all met.
 
 The logic's own bench (`tests/logic/band_select_bench.sv`, built by Verilator) drives the RTL with ref_clk and with a div_clk at f(band)/4, where f is typed in from the model bench's settled frequencies of the extracted core at vtune 0.6 V (tt, slow and fast, from the CI run of 2e13287) and follows the band that the logic drives. It runs 33 searches: target 165 at each corner, targets one below, at and one above the exact count of five bands, targets beyond every band, and en falling mid-search at three points. In each it checks the chosen band against the search's rule, done at the 36th ref_clk edge after en, hold and div_en high from the 3rd to the 35th edge, and the band held after done, 138 checks in all.
 
@@ -84,6 +84,17 @@ Each block's shortest bench, the settle bench and the model bench were also run 
 `flow/run.sh` takes the logic through the kit's stock OpenROAD flow (`flow/config.mk`, with the slow and fast libraries as its corners) against `flow/constraint.sdc`: div_clk at 1.6 ns (625 MHz, f/4 at the top of the fast corner's range), ref_clk at 26 MHz, and each crossing between them bounded by a maximum delay whose reason the file gives. The routed block is timed by OpenSTA at each library corner on its own with a 5 % derate. The worst setup path is the count's 8-bit increment in the div_clk domain at the slow library.
 
 The model's frequency prediction and its agreement row are not built yet. They are listed in `signoff/pending`, which CI prints.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each must turn its row from met to failed.
+
+| Fault | Patch on | Slip | Caught by |
+|---|---|---|---|
+| clamp_strips_swapped | `layout/core.py` | the left enable clamp takes the right one's strip roles, so its source jumper crosses its drain strip and shorts gate_n2 to vss (DRC stays clean) | LVS, `signoff/core.toml` |
+| tail_coil_in_picohenry | `circuit/coils.sp` | the degeneration coil typed as 3.4p in place of 3.4n | tail_noise |
+| tail_filter_length_typo | `circuit/bias.sp` | the tail filter's rhigh typed as 3.38 um in place of 338 um (10 kohm, a pole near 400 kHz) | tail_gate_noise (5.1 nV/rtHz at tt against 1.0); with it, the model bench's phase noise at tt moved from -113.8 to -107.6 dBc/Hz (tail gate term -129.4 to -108.8) in a run at tt on the patched copy, outside CI |
+| count_compare_inclusive | `rtl/band_select.sv` | the count compared with `<=` in place of `<` | logic_bench (4 failed checks) |
 
 ## Layout
 
