@@ -7,8 +7,8 @@ foreach library $::env([string toupper $corner]_LIB_FILES) {
 }
 read_db $results/6_final.odb
 
-# The port budgets count from the extracted tree, and OpenSTA times the
-# SDC's set_load wrongly until the SPEF is read again, so it is read twice.
+# read before the SDC, so that the port budgets count from the extracted
+# tree, and again after it
 read_spef $results/6_final.spef
 set ::clock_tree_built 1
 read_sdc $::env(HYALO_SDC)

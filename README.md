@@ -43,7 +43,7 @@ Frequency rises with vtune. One count of the target word is 13 MHz. The chosen b
 
 ## Results
 
-All figures come from `.ci/run` on a clean clone of this revision (exit 0, SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/hyalo.toml`). In `signoff/hyalo.toml` the core is its extracted layout (Magic's capacitance extraction of `layout/core.py`'s drawing, with each device's fingers joined) and every other block is its schematic; `signoff` labels such rows "met on the schematic" because of those other blocks. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, res and cap wcs) and fast (ff, 1.26 V, 85 C, res and cap bcs), with three fixed-seed mismatch samples where the row asks for them. Each row names the bench that made it.
+All figures come from `.ci/run` on a clean clone of 2ea3bec (exit 0, SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/hyalo.toml`, with only model_agreement open); later commits change documents and comments only. In `signoff/hyalo.toml` the core is its extracted layout (Magic's capacitance extraction of `layout/core.py`'s drawing, with each device's fingers joined) and every other block is its schematic; `signoff` labels such rows "met on the schematic" because of those other blocks. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, res and cap wcs) and fast (ff, 1.26 V, 85 C, res and cap bcs), with three fixed-seed mismatch samples where the row asks for them. Each row names the bench that made it.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -139,17 +139,18 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 
 ## Run times
 
-Time of each long bench at one corner, from the `.ci/run` of this revision on 8 cores: the model bench prints its own CPU time, and each other run is one ngspice process on one thread, whose wall time from its run folder is given. The runs shared the 8 cores with more processes than cores for most of the run, so each takes longer than it would alone (the other benches take under three minutes each).
+Time of each long bench at one corner, from the `.ci/run` of 2ea3bec on 8 cores: the model bench prints its own CPU time, and each other run is one ngspice process on one thread, whose wall time from its run folder is given. The runs shared the 8 cores with more processes than cores for most of the run, so each takes longer than it would alone (the other benches take under three minutes each).
 
 | Bench | Simulates | Time at one corner |
 |---|---|---|
-| calibrate | 1.59 us of the whole circuit with its logic in d_cosim | 14.3 to 14.7 min |
-| model | three 418 ns tables, six 120 ns points and a .noise run for each band that the search can choose | 18.3 to 18.9 CPU min (one band at each corner), up to three processes at once |
-| tank | three transients of 402 ns | 10.8 to 15.4 min |
-| settle | two transients of 410 ns | 7.4 to 11.2 min |
-| varactor | nine points of 107 ns | 9.4 to 9.6 min |
+| calibrate | 1.59 us of the whole circuit with its logic in d_cosim | 17.3 to 17.8 min |
+| model | three 418 ns tables, six 120 ns points and a .noise run for each band that the search can choose | 22.0 to 22.6 CPU min (one band at each corner), up to three processes at once |
+| tank | three transients of 402 ns | 12.9 to 19.0 min |
+| settle | two transients of 410 ns | 9.1 to 12.6 min |
+| varactor | nine points of 107 ns | 11.0 to 11.9 min |
+| flow | the logic through the stock OpenROAD flow and two timing sessions, on 2 cores | about 1.5 min |
 
-The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 36 min 59 s of wall time on 8 cores, against the 30 minutes that CI aims at and 23 min 56 s on the schematic core. The extracted core brings 730 wiring capacitors and its own configuration (`signoff/core.toml`, about 1.5 minutes), and joining each device's fingers keeps its transients near a third of the time that Magic's netlist takes (`doc/notes.rst`).
+The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 44 min 57 s of wall time on 8 cores, against the 30 minutes that CI aims at. It took 23 min 56 s with the schematic core, and 36 min 59 s with the extracted core before the logic, flow and bias-noise benches and their faults were added. The extracted core brings 730 wiring capacitors and its own configuration (`signoff/core.toml`, about 1.5 minutes), and joining each device's fingers keeps its transients near a third of the time that Magic's netlist takes (`doc/notes.rst`).
 
 ## Contents
 
