@@ -33,18 +33,22 @@ def tie_column(d, kit, x, y0, y1):
     d.rect("Metal1", x + 0.08, y0 + 0.03, x + 0.92, y1 - 0.03)
 
 
+def pair_halves(d, kit, kind, w, l, ng, y, gap):
+    """A pair's four halves as A B B A, A gated on top, with their roles and top, left and right edges."""
+    width = ng * (l + 0.38) + 0.3
+    xs = [-(2 * width + 1.5 * gap), -(width + 0.5 * gap), 0.5 * gap, width + 1.5 * gap]
+    roles = ["A", "B", "B", "A"]
+    pieces = [Mos(d, kit, kind, w, l, ng, x, y, gate="top" if r == "A" else "bottom")
+              for x, r in zip(xs, roles)]
+    return pieces, roles, y + w / ng, xs[0], xs[-1] + width
+
+
 def pmos_pair(d, kit):
     """xmp1 (a, b) and xmp2 (a, b) as A B B A, dummies at the ends, in one vdd well."""
     w, l, ng = 75.0, 0.13, 10
     y = -12.0
     gap = 1.0
-    width = ng * (l + 0.38) + 0.3
-    xs = [-(2 * width + 1.5 * gap), -(width + 0.5 * gap), 0.5 * gap, width + 1.5 * gap]
-    roles = ["A", "B", "B", "A"]
-    pieces = [Mos(d, kit, "pmos", w, l, ng, x, y, gate="top" if r == "A" else "bottom")
-              for x, r in zip(xs, roles)]
-    top = y + w / ng
-    left, right = xs[0], xs[-1] + width
+    pieces, roles, top, left, right = pair_halves(d, kit, "pmos", w, l, ng, y, gap)
 
     # drains of A reach tank_p below, drains of B reach tank_n above
     tank_n_band = (top + 0.20, top + 1.20)
@@ -104,13 +108,7 @@ def nmos_pair(d, kit):
     w, l, ng = 32.0, 0.13, 4
     y = -24.5
     gap = 1.0
-    width = ng * (l + 0.38) + 0.3
-    xs = [-(2 * width + 1.5 * gap), -(width + 0.5 * gap), 0.5 * gap, width + 1.5 * gap]
-    roles = ["A", "B", "B", "A"]
-    pieces = [Mos(d, kit, "nmos", w, l, ng, x, y, gate="top" if r == "A" else "bottom")
-              for x, r in zip(xs, roles)]
-    top = y + w / ng
-    left, right = xs[0], xs[-1] + width
+    pieces, roles, top, left, right = pair_halves(d, kit, "nmos", w, l, ng, y, gap)
 
     bands = {"tank_p": (y + 5.6, y + 7.4), "common": (y + 3.1, y + 4.9), "tank_n": (y + 0.6, y + 2.4)}
     for piece, role in zip(pieces, roles):
