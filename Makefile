@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/hyalo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic layout extracted test reset logic-bench flow crossings clean
+.PHONY: all tables logic layout extracted test reset logic-bench flow crossings record clean
 
 # gdstk and KLayout's module in one interpreter: a venv over KLayout's python, made by .ci/run
 LAYOUT_PYTHON ?= build/venv/bin/python
@@ -70,6 +70,14 @@ logic-bench:
 		-o band_select_bench tests/logic/band_select_bench.sv rtl/band_select.sv \
 		> $(LOGIC_DIR)/build.log 2>&1 || { cat $(LOGIC_DIR)/build.log; exit 1; }
 	$(LOGIC_DIR)/band_select_bench
+
+# calibration record through the model over the supply range at each process corner and over
+# five mismatch seeds at typical, outside CI; its table and plot go into the datasheet, misses too
+RECORD_DIR ?= build/record
+record: extracted
+	signoff sim tools/record.toml calibration -j 4 --samples 5 --out $(RECORD_DIR); status=$$?; \
+	$(PYTHON) tools/record_table.py $(RECORD_DIR) doc/calibration_record.rst doc/plots/calibration_record.png || status=1; \
+	exit $$status
 
 # shortest benches at the crossings of the ranges, outside CI
 CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank settle model

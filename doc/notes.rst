@@ -260,3 +260,29 @@ At the crossing of slow transistors with fast passives the lowest frequency was 
 slow passives the highest was 2329 MHz against at least 2280 MHz. The fixed capacitor's
 halves went from 15.5 to 15.8 um (28 fF more across the tank), which moves the band
 plan down by about 0.8 %.
+
+Model frequency under a pure sine
+---------------------------------
+
+The first model drove the core without its coil by a pure sine at the oscillation's
+amplitude and took its capacitance from the drive's fundamental. In band 0 at tt it gave
+1525.9 fF where the transistors need 1545.0 fF with the coil, so its frequency came out
+0.6 % high against the 0.5 % limit (driven runs and a free-running top at tt, by hand). The
+free-running tank holds a third harmonic of 4.3 % of the fundamental, and the core's
+capacitance, strongly nonlinear near the top of the swing, moves with it. Driving the
+same core with the free-running tank's third harmonic added gave 1540.5 fF. The model now
+drives each point twice and solves the tank's third harmonic from the core's current
+and admittance at 3 f (``hyalo/frequency.py``).
+
+Model frequency across the bands
+--------------------------------
+
+With the third harmonic scaled from the drive by the tank's admittance at 3 f alone,
+and the core's change with frequency taken from its small-signal admittance, the model
+was 0.32 % low in band 0 and right in band 7 at tt (0.28 % and 0.26 % at slow and fast).
+Driven at 1.99, 2.14 and 2.31 GHz, the core's capacitance fell by 8.6 fF across that
+range, while its small-signal capacitance rose by 2 fF. The model now takes the core's
+third-harmonic admittance under the swing from the two drives of each point, and each
+quantity's slope in frequency from a second drive frequency at the middle amplitude. The
+worst band was then 0.04 % (tt), 0.08 % (slow) and 0.10 % (fast) off, in runs outside
+sign-off on the same extracted core.

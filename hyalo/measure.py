@@ -184,6 +184,20 @@ def amplitude(t, v, start, stop, level=None):
     return float(np.mean(halves))
 
 
+def phasor(t, v, f, start, stop):
+    """Complex amplitude X of v at f, v ~ Re(X exp(j 2 pi f t)), over the whole periods from start.
+
+    v is resampled linearly on 256 points a period, since ngspice's steps are not uniform.
+    """
+    t, v = _arrays(t, v)
+    _check_window(t, start, stop)
+    periods = int(math.floor((stop - start) * f * (1 + 1e-9)))
+    if periods < MIN_PERIODS:
+        raise MeasurementError(f"{periods} periods of {f:.6g} Hz in [{start:.6g}, {stop:.6g}], need {MIN_PERIODS}")
+    grid = start + np.arange(periods * 256) / (256 * f)
+    return complex(2 * np.mean(np.interp(grid, t, v) * np.exp(-2j * math.pi * f * grid)))
+
+
 def count_edges(t, v, windows, level):
     """Rising crossings of level in each window, counted over [start, stop)."""
     t, v = _arrays(t, v)

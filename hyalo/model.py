@@ -1,15 +1,21 @@
-"""Phase-noise model of HYALO at one corner, from block simulations that it runs itself.
+"""Model of HYALO at one corner, from block simulations that it runs itself.
 
-The frequency of every band at vtune 0.2, 0.6 and 1.0 V comes from three transients of
-the analog top in calibrate mode, one for each vtune, each stepping through the bands.
-Calibrate mode settles fastest, and its frequencies are those of run mode, since no
-bias filter resistor carries DC current. The bands that the search can choose at this
-corner are then simulated near 2.14 GHz: their tuning slope from runs at the vtune of
-2125, 2140 and 2155 MHz,
-and the frequency's sensitivity to the pair's gate bias, the tail gate and the tail
-current from runs with a small current injected into each. A run-mode .noise at the
-same point gives each node's density at 1 MHz, the tail device's own noise from a lone
-kit device at the tail's voltages, and the tank's loss, Q and noise factor.
+Frequency and swing: hyalo/frequency.py predicts every band at vtune 0.2, 0.6 and 1.0 V by
+harmonic balance of the tank, from an .ac of the coil, an .ac of the bank in place and driven
+runs of the core without its coil. The model's calibration is the logic's search on its own
+frequencies at vcal.
+
+Against the transistors: three transients of the analog top in calibrate mode, one for each
+vtune, each stepping through the bands, give every band's settled frequency and swing. Calibrate
+mode settles fastest, and its frequencies are those of run mode, since no bias filter resistor
+carries DC current. freq_error_pct is the worst of the eight bands at 0.6 V.
+
+Phase noise: the bands that the search can choose at this corner are then simulated near
+2.14 GHz: their tuning slope from runs at the vtune of 2125, 2140 and 2155 MHz, and the
+frequency's sensitivity to the pair's gate bias, the tail gate and the tail current from runs
+with a small current injected into each. A run-mode .noise at the same point gives each node's
+density at 1 MHz, the tail device's own noise from a lone kit device at the tail's voltages,
+and the tank's loss, Q and noise factor.
 
 L(1 MHz) is the power sum of Leeson's term for the tank and the FM term
 (K d)^2 / (2 fm^2) of each node. It is an estimate: ngspice has no periodic noise
@@ -17,24 +23,23 @@ analysis, so the pair's noise factor comes from its devices' thermal noise at th
 operating point and the tail's noise at twice the carrier from .noise.
 """
 import math
-import os
-import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from hyalo.measure import MeasurementError, amplitude, frequency, print_figure, read_wrdata, worst
+from hyalo import frequency as tank_model
+from hyalo.decks import Corner, bit_levels, figures, fixture, pwl, simulate
+from hyalo.measure import MeasurementError, amplitude, frequency, phasor, print_figure, read_wrdata, worst
 from hyalo.phase_noise import BOLTZMANN, fm_term, leeson, power_sum, sensitivities
+from hyalo.search import CARRIER_MHZ, COUNT_MHZ, TARGET_WORD, search, spares
 
 OFFSET = 1e6
-CARRIER_MHZ = 2140.0
+# offsets of the spectrum for the datasheet, two a decade; 1 MHz is the third
+SPECTRUM = (1e5, 10 ** 5.5, 1e6, 10 ** 6.5, 1e7)
+FM_NODES = ("tail_gate", "pair_gates", "varactor_gates", "vgn", "tail_device")
 SPARE_MHZ = 15.0
-TARGET_WORD = 165
-COUNT_MHZ = 13.0
 TUNES = (0.2, 0.6, 1.0)
 BANDS = range(8)
 
@@ -62,105 +67,6 @@ MAX_COPY_ERROR_PCT = 1.0
 # the fundamental of a square wave, (2 / pi)^2 of its power
 TAIL_CONVERSION = (2 / math.pi) ** 2
 
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-TROUBLE = re.compile(r"error|timestep too small|singular matrix|cannot|aborted|not found|no such", re.I)
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
-class Corner:
-    def __init__(self):
-        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"):
-            if not os.environ.get(key):
-                raise MeasurementError(f"{key} is not set")
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        self.pdk = os.environ["PDK_ROOT"]
-        self.root = Path.cwd()
-
-
-def simulate(corner, name, text, outputs=()):
-    """Run one deck in its own folder; return its log. Any error or missing output fails."""
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    models = f"{corner.pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck"]
-                                                 + [f"osdi {models}/{one}" for one in OSDI]) + "\n")
-    (folder / "run.sp").write_text(text)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    trouble = [line.strip() for line in log.splitlines() if TROUBLE.search(line) and "warning" not in line.lower()]
-    if result.returncode or trouble:
-        raise MeasurementError(f"{name}: ngspice exit {result.returncode}: {'; '.join(trouble[:3])}")
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise MeasurementError(f"{name}: ngspice wrote no {output}")
-    return folder, log
-
-
-def figures(log, names):
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match and match[1] in names:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise MeasurementError(f"unparsed figure line: {line.strip()}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasurementError(f"log lacks {missing}")
-    return found
-
-
-def fixture(corner, done, tune, bands, extra=""):
-    """The analog top with its bench around it; tune and bands[k] are source values or pwl()."""
-    lines = [
-        "hyalo model fixture",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {corner.root}/circuit/hyalo.sp",
-        f".include {corner.pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        f".include {corner.root}/bench/lo_load.sp",
-        f".include {corner.root}/bench/tank_noise.sp",
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 50u",
-        "ven en_src 0 {vdd}",
-        "ren en_src en 1k",
-        f"vdone done 0 {corner.vdd if done else 0}",
-        "vhold hold 0 0",
-        "vdiv_en div_en 0 0",
-        "vcal_src vcal_s 0 0.6",
-        "rcal vcal_s vcal 20",
-        "* loop filter output, 20 ohm and 20 pF",
-        f"vtune_src vtune_s 0 {tune}",
-        "rtune vtune_s vtune 20",
-        "ctune vtune 0 20p",
-    ]
-    for bit in range(3):
-        lines += [f"vband{bit} band{bit}_s 0 {bands[bit]}", f"xband{bit} band{bit} band{bit}_s vdd 0 sg13g2_buf_1"]
-    lines += [
-        "xdiv_load div_cell div_out vdd 0 sg13g2_buf_1",
-        "xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done hyalo",
-        "xload lo_p lo_n 0 lo_load",
-        extra,
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def bit_levels(band, vdd):
-    return [vdd * ((band >> bit) & 1) for bit in range(3)]
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
-
-
 def segment_times(index):
     """Start, window open and window close of a table segment."""
     if index == 0:
@@ -170,7 +76,7 @@ def segment_times(index):
 
 
 def run_table(corner, tune):
-    """One transient at one vtune through the eight bands; {band: (MHz, drift MHz, amplitude V)}.
+    """One transient at one vtune through the eight bands; {band: (MHz, drift MHz, amplitude V, fundamental V)}.
 
     vtune stays put within a run, because the varactor gates take about 80 ns to
     follow a step of 0.4 V to within 0.3 MHz, while a band switch settles in 30 ns.
@@ -204,8 +110,9 @@ def run_table(corner, tune):
         middle = (begin + end) / 2
         first = frequency(time, differential, begin, middle) / 1e6
         second = frequency(time, differential, middle, end) / 1e6
-        results[band] = (frequency(time, differential, begin, end) / 1e6, second - first,
-                         amplitude(time, differential, begin, end))
+        mhz = frequency(time, differential, begin, end) / 1e6
+        results[band] = (mhz, second - first, amplitude(time, differential, begin, end),
+                         abs(phasor(time, differential, mhz * 1e6, begin, end)))
     return results
 
 
@@ -356,6 +263,17 @@ def noise_deck(corner, band, tune, f0):
         control += [f"noise {output} {source} lin 1 {at:.9g} {at:.9g}",
                     "let density = onoise_spectrum",
                     f"echo \"density_{label} = $&density\""]
+    # the same nodes over the spectrum's offsets, for the datasheet's plot
+    # a sweep ends in its integrated noise, one plot after its spectrum
+    for label, output, source, _ in runs[:len(FM_NODES)]:
+        control += [f"noise {output} {source} dec 2 {SPECTRUM[0]:.9g} {SPECTRUM[-1]:.9g}",
+                    "setplot previous",
+                    "let spectrum = onoise_spectrum",
+                    "let offsets = frequency"]
+        for index in range(len(SPECTRUM)):
+            control += [f"let point = spectrum[{index}]", f"echo \"spectrum_{label}_{index} = $&point\""]
+    for index in range(len(SPECTRUM)):
+        control += [f"let point = offsets[{index}]", f"echo \"spectrum_offset_{index} = $&point\""]
     control += [
         "* tank admittance near f0",
         "alter @vtune_src[acmag] = 0",
@@ -385,6 +303,8 @@ def noise_deck(corner, band, tune, f0):
 NOISE_FIGURES = ["gm_n", "gm_p", "id_tail", "id_nmos", "id_pmos", "coil_current", "f_small_signal", "g_total", "coupling", "db_dw",
                  "density_tail_gate", "density_pair_gates", "density_varactor_gates",
                  "density_vgn", "density_tail_device", "density_nmos_f0", "density_pmos_f0", "density_tail_2f0"]
+SPECTRUM_FIGURES = ([f"spectrum_{label}_{index}" for label in FM_NODES for index in range(len(SPECTRUM))]
+                    + [f"spectrum_offset_{index}" for index in range(len(SPECTRUM))])
 
 
 def copy_error_pct(values):
@@ -421,7 +341,10 @@ def band_terms(corner, band, table):
 
     # run-mode noise and the tank at the same point
     folder, log = simulate(corner, f"band{band}_noise", noise_deck(corner, band, tunes[CARRIER_MHZ], base["mhz"] * 1e6))
-    values = figures(log, NOISE_FIGURES)
+    values = figures(log, NOISE_FIGURES + SPECTRUM_FIGURES)
+    for index, offset in enumerate(SPECTRUM):
+        if not math.isclose(values[f"spectrum_offset_{index}"], offset, rel_tol=1e-5):
+            raise MeasurementError(f"band {band}: the noise sweep's offset {index} is {values[f'spectrum_offset_{index}']:.6g} Hz")
     copy_error = copy_error_pct(values)
     if not copy_error <= MAX_COPY_ERROR_PCT:
         raise MeasurementError(f"band {band}: a lone device copy's current is {copy_error:.3g} % off the core's, "
@@ -442,13 +365,16 @@ def band_terms(corner, band, table):
 
     # the injected current adds to the pair's current, so the tail's own noise acts with the opposite sign;
     # the sign drops out of the squared term
-    terms = {
-        "tank": leeson(OFFSET, f0, rp, base["amplitude"], q, noise_factor, corner.kelvin),
-        "tail_device": fm_term(OFFSET, values["density_tail_device"], k_common),
-        "tail_gate": fm_term(OFFSET, values["density_tail_gate"], k_tail_gate),
-        "pair_gates": fm_term(OFFSET, values["density_pair_gates"], k_pair),
-        "varactor_gates": fm_term(OFFSET, values["density_varactor_gates"], tuning_slope),
-    }
+    gains = {"tail_device": k_common, "tail_gate": k_tail_gate, "pair_gates": k_pair, "varactor_gates": tuning_slope}
+
+    def at_offset(offset, density):
+        found = {"tank": leeson(offset, f0, rp, base["amplitude"], q, noise_factor, corner.kelvin)}
+        found.update({node: fm_term(offset, density(node), gain) for node, gain in gains.items()})
+        return found
+
+    terms = at_offset(OFFSET, lambda node: values[f"density_{node}"])
+    spectrum = {offset: at_offset(offset, lambda node: values[f"spectrum_{node}_{index}"])
+                for index, offset in enumerate(SPECTRUM)}
     details = {
         "vtune_v": tunes[CARRIER_MHZ], "f0_mhz": base["mhz"], "amplitude_v": base["amplitude"], "rp_ohm": rp, "q": q,
         "noise_factor": noise_factor, "tuning_slope_mhz_per_v": tuning_slope / 1e6,
@@ -459,7 +385,7 @@ def band_terms(corner, band, table):
         "tail_gate_nv": values["density_tail_gate"] * 1e9, "pair_gates_nv": values["density_pair_gates"] * 1e9,
         "varactor_gates_nv": values["density_varactor_gates"] * 1e9, "vgn_nv": values["density_vgn"] * 1e9,
     }
-    return terms, details
+    return terms, details, spectrum
 
 
 def children_cpu():
@@ -467,14 +393,46 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def predict(corner):
+    """The model's frequency and swing in every band at every vtune, from its block simulations."""
+    model, _ = tank_model.characterise(corner)
+    return model, {(band, tune): model.solve(band, tune) for band in BANDS for tune in TUNES}
+
+
+def compare(table, prediction):
+    """Print the prediction, its error against the settled transistor table at vcal, and its calibration."""
+    for band in BANDS:
+        for tune in TUNES:
+            print_figure(f"f_model_band{band}_{int(round(tune * 10)):02d}_mhz", prediction[band, tune][0])
+    errors = {band: 100 * (prediction[band, 0.6][0] / table[band, 0.6][0] - 1) for band in BANDS}
+    swing_errors = {band: 100 * (prediction[band, 0.6][1] / table[band, 0.6][3] - 1) for band in BANDS}
+    for band in BANDS:
+        print(f"band {band} at 0.6 V: model {prediction[band, 0.6][0]:.2f} MHz, {prediction[band, 0.6][1]:.3f} V; "
+              f"transistors {table[band, 0.6][0]:.2f} MHz, {table[band, 0.6][3]:.3f} V; "
+              f"error {errors[band]:+.3f} %, {swing_errors[band]:+.2f} %")
+        print_figure(f"freq_error_band{band}_pct", errors[band])
+    label, worst_error = worst({f"band {band}": abs(value) for band, value in errors.items()}, "max")
+    print(f"worst frequency error at {label}")
+    print_figure("freq_error_pct", worst_error)
+    print_figure("swing_error_pct", max(abs(value) for value in swing_errors.values()))
+    band, trials = search({band: prediction[band, 0.6][0] for band in BANDS})
+    print("model search: " + ", ".join(f"band {trial} counts {counted}" for trial, counted in trials))
+    low, high = spares(prediction[band, 0.2][0], prediction[band, 1.0][0])
+    print_figure("model_band", band)
+    print_figure("model_spare_low_mhz", low)
+    print_figure("model_spare_high_mhz", high)
+
+
 def main():
     corner = Corner()
     cpu_start = children_cpu()
 
-    # table, one run for each vtune, all three at once
-    with ThreadPoolExecutor(len(TUNES)) as pool:
+    # table, one run for each vtune, all three at once, beside the model's own block simulations
+    with ThreadPoolExecutor(len(TUNES) + 1) as pool:
         runs = {tune: pool.submit(run_table, corner, tune) for tune in TUNES}
+        modelled = pool.submit(predict, corner)
         table = {(band, tune): value for tune, run in runs.items() for band, value in run.result().items()}
+        model, prediction = modelled.result()
     drift = max(abs(value[1]) for value in table.values())
     if not drift <= MAX_DRIFT_MHZ:
         raise MeasurementError(f"the table's frequency still moves {drift:.2f} MHz within a window")
@@ -482,13 +440,21 @@ def main():
         for tune in TUNES:
             print_figure(f"f_band{band}_{int(round(tune * 10)):02d}_mhz", table[band, tune][0])
     print_figure("table_drift_mhz", drift)
+    for bit in range(3):
+        print_figure(f"bank_unit_bit{bit}_ff", model.unit_capacitance_ff(bit))
+    middle = model.swings[1]
+    for tune in TUNES:
+        print_figure(f"core_c_{int(round(tune * 10)):02d}_ff", 1e15 * model.quantity("c_alone", tune, middle, tank_model.F_DRIVE))
+    coil = model.coil(tank_model.F_DRIVE)
+    print_figure("coil_q", -coil.imag / coil.real)
+    compare(table, prediction)
 
     # phase noise of each band the search can choose
     results = {}
     for band in candidate_bands(table):
-        terms, details = band_terms(corner, band, table)
+        terms, details, spectrum = band_terms(corner, band, table)
         total = power_sum(list(terms.values()))
-        results[band] = (total, terms, details)
+        results[band] = (total, terms, details, spectrum)
         print(f"band {band}: " + ", ".join(f"{name} {value:.1f}" for name, value in terms.items())
               + f", total {total:.1f} dBc/Hz")
         print("  " + ", ".join(f"{name} {value:.4g}" for name, value in details.items()))
@@ -501,6 +467,11 @@ def main():
         print_figure(f"pn_{name}_dbc", value)
     for name, value in results[band][2].items():
         print_figure(name, value)
+    for index, (offset, terms) in enumerate(results[band][3].items()):
+        print_figure(f"spectrum_{index}_offset_hz", offset)
+        for name, value in terms.items():
+            print_figure(f"spectrum_{index}_{name}_dbc", value)
+        print_figure(f"spectrum_{index}_total_dbc", power_sum(list(terms.values())))
     print_figure("pn_1mhz_dbc", total)
     print_figure("cpu_minutes", (children_cpu() - cpu_start) / 60)
 

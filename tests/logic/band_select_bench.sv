@@ -18,11 +18,11 @@ module band_select_bench;
     localparam int     SEGMENTS    = 2000;
     localparam longint TOGGLES     = 10000;
 
-    // settled frequencies at vtune 0.6 V in MHz, band 0 to band 7, from the model bench's
-    // transistor tables of the extracted core in the project's CI run
-    localparam real TT_MHZ [8]   = '{2311.07, 2254.96, 2202.81, 2153.67, 2108.26, 2064.83, 2024.32, 1985.89};
-    localparam real SLOW_MHZ [8] = '{2274.25, 2215.42, 2160.90, 2109.77, 2062.37, 2017.71, 1975.93, 1936.48};
-    localparam real FAST_MHZ [8] = '{2341.75, 2289.28, 2240.21, 2193.85, 2150.71, 2109.41, 2070.67, 2033.82};
+    // frequencies at vtune 0.6 V in MHz, band 0 to band 7, as the model predicts them from its
+    // block simulations of the extracted core ("make record": tt, slow at 1.14 V, fast at 1.26 V)
+    localparam real TT_MHZ [8]   = '{2310.1, 2254.3, 2202.3, 2153.4, 2107.7, 2064.4, 2023.7, 1985.1};
+    localparam real SLOW_MHZ [8] = '{2272.3, 2214.1, 2160.0, 2109.2, 2062.0, 2017.4, 1975.5, 1935.9};
+    localparam real FAST_MHZ [8] = '{2344.0, 2291.1, 2241.5, 2194.8, 2151.1, 2109.5, 2070.3, 2033.1};
 
     logic       ref_clk;
     logic       en;

@@ -1,0 +1,36 @@
+"""The band-select logic's binary search, on band frequencies at vcal.
+
+Each trial counts the divider's edges over eight cycles of the 26 MHz reference, f / 13 MHz of
+them, against the target word 165. The logic sets each bit from the msb down and keeps it when
+the count reaches the target, so it ends in the highest band whose count does, a band lower in
+frequency being higher in number. The count's phase is not modelled: a count here is f / 13 MHz
+rounded down, and the logic may count one edge more.
+"""
+import math
+
+CARRIER_MHZ = 2140.0
+COUNT_MHZ = 13.0
+TARGET_WORD = 165
+BITS = 3
+
+
+def count(mhz):
+    return math.floor(mhz / COUNT_MHZ)
+
+
+def search(at_vcal_mhz):
+    """Chosen band and the trials (band, count) on {band: MHz at vcal}."""
+    band = 0
+    trials = []
+    for bit in reversed(range(BITS)):
+        trial = band | (1 << bit)
+        counted = count(at_vcal_mhz[trial])
+        trials.append((trial, counted))
+        if counted >= TARGET_WORD:
+            band = trial
+    return band, trials
+
+
+def spares(low_mhz, high_mhz):
+    """Spare below and above the carrier of a band whose ends at vtune 0.2 and 1.0 V are given."""
+    return CARRIER_MHZ - low_mhz, high_mhz - CARRIER_MHZ
