@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hyalo.measure import (MeasurementError, amplitude, count_edges, crossings, first_time_above, frequency,
+from hyalo.measure import (MeasurementError, amplitude, count_edges, crossings, first_time_above, frequency, phasor,
                            print_figure, read_wrdata, worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -213,6 +213,26 @@ def test_amplitude_failures():
 
 
 # edge counts
+
+def test_phasor_of_a_fundamental_and_its_third_harmonic():
+    time = np.arange(0.0, 20e-9, STEP)
+    wave = 0.45 * np.cos(2 * np.pi * F_LO * time + 0.3) + 0.02 * np.cos(6 * np.pi * F_LO * time - 1.1) + 0.6
+    # linear resampling of 5 ps steps reads a 2.14 GHz sine about 0.04 % low
+    assert phasor(time, wave, F_LO, 2e-9, 18e-9) == pytest.approx(0.45 * np.exp(0.3j), abs=5e-4)
+    assert phasor(time, wave, 3 * F_LO, 2e-9, 18e-9) == pytest.approx(0.02 * np.exp(-1.1j), abs=5e-4)
+
+
+def test_phasor_needs_four_periods():
+    time, wave = sine(F_LO, 0.4, 5e-9)
+    with pytest.raises(MeasurementError, match="periods"):
+        phasor(time, wave, F_LO, 1e-9, 1e-9 + 3.5 / F_LO)
+
+
+def test_phasor_on_truncated_waveform():
+    time, wave = sine(F_LO, 0.4, 5e-9)
+    with pytest.raises(MeasurementError):
+        phasor(time, wave, F_LO, 1e-9, 8e-9)
+
 
 def test_count_edges_in_windows():
     # 307.7 ns is 164.62 periods of 535 MHz, and the edges sit half a period in

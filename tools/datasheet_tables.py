@@ -39,7 +39,12 @@ def number(value):
 
 
 def line(row, values):
-    if "max" in row:
+    if "max" in row and "min" in row:
+        centre = (row["max"] + row["min"]) / 2
+        limit = f"{number(row['min'])} to {number(row['max'])}"
+        pick = lambda values: max(values, key=lambda value: abs(value - centre))
+        met = lambda value: row["min"] <= value <= row["max"]
+    elif "max" in row:
         limit, pick, met = f"at most {number(row['max'])}", max, lambda value: value <= row["max"]
     else:
         limit, pick, met = f"at least {number(row['min'])}", min, lambda value: value >= row["min"]

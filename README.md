@@ -43,7 +43,7 @@ Frequency rises with vtune. One count of the target word is 13 MHz. The chosen b
 
 ## Results
 
-All figures come from `.ci/run` on a clean clone of 2ea3bec (exit 0, SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/hyalo.toml`, with only model_agreement open); later commits change documents and comments only. In `signoff/hyalo.toml` the core is its extracted layout (Magic's capacitance extraction of `layout/core.py`'s drawing, with each device's fingers joined) and every other block is its schematic; `signoff` labels such rows "met on the schematic" because of those other blocks. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, res and cap wcs) and fast (ff, 1.26 V, 85 C, res and cap bcs), with three fixed-seed mismatch samples where the row asks for them. Each row names the bench that made it.
+All figures come from `.ci/run` on a clean clone of ec60bbd (exit 0, SIGNOFF PASS on `signoff/core.toml` and on `signoff/hyalo.toml`). The datasheet (`doc/datasheet.rst`) gives every row at each corner, with its plots. In `signoff/hyalo.toml` the core is its extracted layout (Magic's capacitance extraction of `layout/core.py`'s drawing, with each device's fingers joined) and every other block is its schematic; `signoff` labels such rows "met on the schematic" because of those other blocks. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, res and cap wcs) and fast (ff, 1.26 V, 85 C, res and cap bcs), with three fixed-seed mismatch samples where the row asks for them. Each row names the bench that made it.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ All figures come from `.ci/run` on a clean clone of 2ea3bec (exit 0, SIGNOFF PAS
 | phase_noise_stretch (stretch) | at most -118 dBc/Hz | -113.7 dBc/Hz, missed | slow | model | model, an estimate from .noise on the extracted core |
 | logic_reset | at most 0 | 0 | | reset | RTL in Icarus |
 | own_lu_b, own_wide_space (`signoff/core.toml`) | 0 | 0, 0 | | rules | drawn layout |
-| model_agreement | at most 0.5 % | not built | | model | model |
+| model_agreement | at most 0.5 % | 0.096 % | fast | model | model against the extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 failed checks | | logic | RTL in Verilator |
 | logic_checks | at least 16 | 138 checks | | logic | RTL in Verilator |
 | flow_violations | at most 0 | 0 | | flow | logic, routed by the kit's stock OpenROAD flow |
@@ -77,13 +77,15 @@ The phase noise at 1 MHz is -113.8 dBc/Hz at tt, -113.7 dBc/Hz at slow and -114.
 
 The calibration chose band 3 at tt and in each mismatch sample, band 2 at slow and band 4 at fast. Each trial's count lay within one count of the band's settled frequency at vcal divided by 13 MHz, as the model bench tabulates it in the same run: at tt (bands 4, 2, 3) 162, 169, 166 against 162.2, 169.4, 165.7; at slow (bands 4, 2, 3) 159, 166, 162 against 158.6, 166.2, 162.3; at fast (bands 4, 6, 5) 165, 159, 163 against 165.4, 159.3, 162.3. The project's own rows in `signoff/hyalo.toml` (operating-point margins, the lone device copies, a monotonic and settled varactor curve, the buffer tail's margin, settled tank windows, vtune settling, the frequency at the first count window (at most 0.17 MHz from its settled value), the bias's power-up (1.11 us at slow), the run-mode noise at 1 MHz on the tail gate (0.71 nV/rtHz worst, at fast, against 1.0) and on vgn (5.2 nV/rtHz at fast, against 7.0), the divider's ratio, the LO drive and the coil models' q) are all met.
 
-The logic's own bench (`tests/logic/band_select_bench.sv`, built by Verilator) drives the RTL with ref_clk and with a div_clk at f(band)/4, where f is typed in from the model bench's settled frequencies of the extracted core at vtune 0.6 V (tt, slow and fast, from the CI run of 2e13287) and follows the band that the logic drives. It runs 33 searches: target 165 at each corner, targets one below, at and one above the exact count of five bands, targets beyond every band, and en falling mid-search at three points. In each it checks the chosen band against the search's rule, done at the 36th ref_clk edge after en, hold and div_en high from the 3rd to the 35th edge, and the band held after done, 138 checks in all.
+The logic's own bench (`tests/logic/band_select_bench.sv`, built by Verilator) drives the RTL with ref_clk and with a div_clk at f(band)/4, where f is typed in from the model's prediction at vtune 0.6 V (`make record`, its points at the three sign-off corners) and follows the band that the logic drives. It runs 33 searches: target 165 at each corner, targets one below, at and one above the exact count of five bands, targets beyond every band, and en falling mid-search at three points. In each it checks the chosen band against the search's rule, done at the 36th ref_clk edge after en, hold and div_en high from the 3rd to the 35th edge, and the band held after done, 138 checks in all.
 
 Each block's shortest bench, the settle bench and the model bench were also run at four crossings of the ranges outside CI (`make crossings`), the core's benches on its extracted layout, with the results in `doc/crossings.rst`.
 
 `flow/run.sh` takes the logic through the kit's stock OpenROAD flow (`flow/config.mk`, with the slow and fast libraries as its corners) against `flow/constraint.sdc`: div_clk at 1.6 ns (625 MHz, f/4 at the top of the fast corner's range), ref_clk at 26 MHz, and each crossing between them bounded by a maximum delay whose reason the file gives. The routed block is timed by OpenSTA at each library corner on its own with a 5 % derate. The worst setup path is the count's 8-bit increment in the div_clk domain at the slow library.
 
-The model's frequency prediction and its agreement row are not built yet. They are listed in `signoff/pending`, which CI prints.
+The model (`hyalo/frequency.py`, in the model bench) predicts each band's frequency and swing at vtune 0.2, 0.6 and 1.0 V by harmonic balance of the tank, from block simulations that the bench runs at its corner: an .ac of the tank coil, an .ac of the bank in place with each bit set alone, and twelve driven transients of the analog top with its coil taken out, at three amplitudes, three vtunes and two frequencies, each driven with the fundamental alone and then with the third harmonic that the tank would hold. At 0.6 V it is 0.044 % (tt), 0.085 % (slow) and 0.096 % (fast) from the settled transistor frequencies in its worst band, and its swing is 0.1 to 0.7 % below theirs. Its search chooses the same band as the transistors at each corner. `make record` runs the model's search over the supply range at each process corner and over five mismatch seeds at tt: every point calibrates, with at least 67.9 MHz of spare on each side (`doc/calibration_record.rst`, run on the tree of ec60bbd).
+
+`signoff/pending` lists nothing open. The stretch row phase_noise_stretch is printed as missed and gates nothing.
 
 ## Planted faults
 
@@ -94,7 +96,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 | clamp_strips_swapped | `layout/core.py` | the left enable clamp takes the right one's strip roles, so its source jumper crosses its drain strip and shorts gate_n2 to vss (DRC stays clean) | LVS, `signoff/core.toml` |
 | tail_coil_in_picohenry | `circuit/coils.sp` | the degeneration coil typed as 3.4p in place of 3.4n | tail_noise |
 | tail_filter_length_typo | `circuit/bias.sp` | the tail filter's rhigh typed as 3.38 um in place of 338 um (10 kohm, a pole near 400 kHz) | tail_gate_noise (5.1 nV/rtHz at tt against 1.0); with it, the model bench's phase noise at tt moved from -113.8 to -107.6 dBc/Hz (tail gate term -129.4 to -108.8) in a run at tt on the patched copy, outside CI |
-| count_compare_inclusive | `rtl/band_select.sv` | the count compared with `<=` in place of `<` | logic_bench (4 failed checks) |
+| count_compare_inclusive | `rtl/band_select.sv` | the count compared with `<=` in place of `<` | logic_bench (7 failed checks in a run of the bench on a patched copy) |
 
 ## Layout
 
@@ -119,7 +121,7 @@ Magic writes each finger of a multi-finger PCell as its own instance, which trip
 
 ## Use
 
-The project needs these tools on the path: ngspice 45 with the IHP OSDI models, Verilator 5 (through `ngspice vlnggen`), Icarus Verilog 13, GNU make, Python 3.11 with numpy, scipy, gdstk and pytest, KLayout's Python module (in `$PYTHON_EXE`, default `/opt/eda/bin/python3`, which `.ci/run` extends with gdstk in `build/venv`), Magic and netgen (which `signoff` runs), OpenROAD, Yosys and OpenROAD-flow-scripts (in `$FLOW_HOME`, default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While items stay open, its last line is SIGNOFF OPEN.
+The project needs these tools on the path: ngspice 45 with the IHP OSDI models, Verilator 5 (through `ngspice vlnggen`), Icarus Verilog 13, GNU make, Python 3.11 with numpy, scipy, gdstk and pytest (and matplotlib for the calibration record's and the datasheet's plots, which CI does not draw), KLayout's Python module (in `$PYTHON_EXE`, default `/opt/eda/bin/python3`, which `.ci/run` extends with gdstk in `build/venv`), Magic and netgen (which `signoff` runs), OpenROAD, Yosys and OpenROAD-flow-scripts (in `$FLOW_HOME`, default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While items stay open, its last line is SIGNOFF OPEN.
 
 | Command | Action |
 |---|---|
@@ -132,6 +134,9 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 | `make logic-bench` | builds and runs the logic's self-checking Verilator bench, which prints failures and checks |
 | `make flow` | takes the logic through the stock OpenROAD flow in `build/flow` and prints its violations and worst slacks |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI |
+| `make record` | the calibration record through the model over the supply range at each process corner and five mismatch seeds (`tools/record.toml`, about 25 minutes on 8 cores), outside CI; writes `doc/calibration_record.rst` and its plot, misses too |
+| `python3 tools/datasheet_plots.py build/signoff/hyalo doc/plots` | the datasheet's tuning, phase-noise and calibration plots from a sign-off run of `signoff/hyalo.toml` |
+| `python3 tools/datasheet_tables.py doc/results.rst signoff/hyalo.toml:build/signoff/hyalo signoff/core.toml:build/signoff/core` | the datasheet's results table from the same runs |
 | `make tables` | gm/ID and delay tables in `build/tables/` (the sizes in `circuit/` cite them); the gm/ID rows carry the gate-referred noise at 1 MHz and 10 kHz of 1 um2 of gate |
 | `signoff sim signoff/hyalo.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -139,18 +144,18 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 
 ## Run times
 
-Time of each long bench at one corner, from the `.ci/run` of 2ea3bec on 8 cores: the model bench prints its own CPU time, and each other run is one ngspice process on one thread, whose wall time from its run folder is given. The runs shared the 8 cores with more processes than cores for most of the run, so each takes longer than it would alone (the other benches take under three minutes each).
+Time of each long bench at one corner, from the `.ci/run` of 2ea3bec on 8 cores (the model bench's from that of ec60bbd): the model bench prints its own CPU time, and each other run is one ngspice process on one thread, whose wall time from its run folder is given. The runs shared the 8 cores with more processes than cores for most of the run, so each takes longer than it would alone (the other benches take under three minutes each).
 
 | Bench | Simulates | Time at one corner |
 |---|---|---|
 | calibrate | 1.59 us of the whole circuit with its logic in d_cosim | 17.3 to 17.8 min |
-| model | three 418 ns tables, six 120 ns points and a .noise run for each band that the search can choose | 22.0 to 22.6 CPU min (one band at each corner), up to three processes at once |
+| model | three 418 ns tables, twelve 80 ns driven runs and two .ac runs of the model, six 120 ns points and a .noise run for each band that the search can choose | 29.7 to 31.1 CPU min (one band at each corner), up to five processes at once |
 | tank | three transients of 402 ns | 12.9 to 19.0 min |
 | settle | two transients of 410 ns | 9.1 to 12.6 min |
 | varactor | nine points of 107 ns | 11.0 to 11.9 min |
 | flow | the logic through the stock OpenROAD flow and two timing sessions, on 2 cores | about 1.5 min |
 
-The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 44 min 57 s of wall time on 8 cores, against the 30 minutes that CI aims at. It took 23 min 56 s with the schematic core, and 36 min 59 s with the extracted core before the logic, flow and bias-noise benches and their faults were added. The extracted core brings 730 wiring capacitors and its own configuration (`signoff/core.toml`, about 1.5 minutes), and joining each device's fingers keeps its transients near a third of the time that Magic's netlist takes (`doc/notes.rst`).
+The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 45 min 13 s of wall time on 8 cores for ec60bbd (44 min 57 s for 2ea3bec, before the model's frequency runs), against the 30 minutes that CI aims at. It took 23 min 56 s with the schematic core, and 36 min 59 s with the extracted core before the logic, flow and bias-noise benches and their faults were added. The extracted core brings 730 wiring capacitors and its own configuration (`signoff/core.toml`, about 1.5 minutes), and joining each device's fingers keeps its transients near a third of the time that Magic's netlist takes (`doc/notes.rst`).
 
 ## Contents
 
@@ -161,8 +166,8 @@ The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same dec
 | `flow/` | the logic's OpenROAD flow script, its configuration and constraints |
 | `rtl/` | band-select logic and its d_cosim wrapper |
 | `bench/` | ngspice testbenches and their includes (LO load, start-up noise, the logic's d_cosim instance, lone copies of core devices) |
-| `hyalo/` | measurement code, the phase-noise arithmetic and the benches' post scripts |
-| `tools/` | generators of the sizing tables and of the start-up noise source, the netlist's finger merge, the layout plot |
+| `hyalo/` | the model (frequency by harmonic balance, phase noise, the logic's search, the calibration record's point), measurement code and the benches' post scripts |
+| `tools/` | generators of the sizing tables and of the start-up noise source, the netlist's finger merge, the layout plot, the crossings' and the calibration record's configurations, the datasheet's tables and plots |
 | `tests/` | pytest tests, the logic's Icarus and Verilator benches, the planted faults |
 | `signoff/` | sign-off configurations (the models configuration and the drawn core alone), the locked limits and the open items |
-| `doc/` | design review, design notes and the crossings run |
+| `doc/` | the datasheet with its plots and generated tables, design review, design notes and the crossings run |
