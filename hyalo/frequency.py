@@ -167,7 +167,7 @@ def drive(corner, name, tune, swing, f, third=0j):
     drift_ms = abs(late.real - early.real) * 1e3
     if not (drift_ff <= MAX_DRIFT_FF and drift_ms <= MAX_DRIFT_MS):
         raise MeasurementError(f"{name}: the driven core still moves {drift_ff:.2f} fF and {drift_ms:.3f} mS between its windows")
-    return {"admittance": late, "third_current": third_current, "third": third, "frequency": f, "drift_ff": drift_ff}
+    return {"admittance": late, "third_current": third_current, "third": third, "frequency": f}
 
 
 def harmonic_quantities(alone, third):
@@ -244,6 +244,10 @@ class Model:
                                    f"{self.swings[0]:.3f} to {self.swings[-1]:.3f} V")
         return f_ghz * 1e3, swing
 
+    def solve_all(self):
+        """{(band, vtune): (MHz, V)} for every band at every vtune."""
+        return {(band, tune): self.solve(band, tune) for band in BANDS for tune in TUNES}
+
     def unit_capacitance_ff(self, bit):
         """One unit of a bit, on less off, at F_DRIVE."""
         units = 1 << bit
@@ -273,4 +277,4 @@ def characterise(corner, threads=2):
 
     with ThreadPoolExecutor(threads) as pool:
         runs = dict(zip(points, pool.map(both, points)))
-    return Model(coil, bank, runs, corner.vdd), runs
+    return Model(coil, bank, runs, corner.vdd)

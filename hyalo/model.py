@@ -30,18 +30,17 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from hyalo import frequency as tank_model
+from hyalo.frequency import BANDS, TUNES
 from hyalo.decks import Corner, bit_levels, figures, fixture, pwl, simulate
 from hyalo.measure import MeasurementError, amplitude, frequency, phasor, print_figure, read_wrdata, worst
 from hyalo.phase_noise import BOLTZMANN, fm_term, leeson, power_sum, sensitivities
-from hyalo.search import CARRIER_MHZ, COUNT_MHZ, TARGET_WORD, search, spares
+from hyalo.search import CARRIER_MHZ, COUNT_MHZ, TARGET_WORD, calibrate
 
 OFFSET = 1e6
 # offsets of the spectrum for the datasheet, two a decade; 1 MHz is the third
 SPECTRUM = (1e5, 10 ** 5.5, 1e6, 10 ** 6.5, 1e7)
 FM_NODES = ("tail_gate", "pair_gates", "varactor_gates", "vgn", "tail_device")
 SPARE_MHZ = 15.0
-TUNES = (0.2, 0.6, 1.0)
-BANDS = range(8)
 
 # table transients: a segment per band, the first one longer for start-up
 START = 110e-9
@@ -395,8 +394,8 @@ def children_cpu():
 
 def predict(corner):
     """The model's frequency and swing in every band at every vtune, from its block simulations."""
-    model, _ = tank_model.characterise(corner)
-    return model, {(band, tune): model.solve(band, tune) for band in BANDS for tune in TUNES}
+    model = tank_model.characterise(corner)
+    return model, model.solve_all()
 
 
 def compare(table, prediction):
@@ -415,9 +414,8 @@ def compare(table, prediction):
     print(f"worst frequency error at {label}")
     print_figure("freq_error_pct", worst_error)
     print_figure("swing_error_pct", max(abs(value) for value in swing_errors.values()))
-    band, trials = search({band: prediction[band, 0.6][0] for band in BANDS})
+    band, trials, low, high = calibrate({key: mhz for key, (mhz, _) in prediction.items()})
     print("model search: " + ", ".join(f"band {trial} counts {counted}" for trial, counted in trials))
-    low, high = spares(prediction[band, 0.2][0], prediction[band, 1.0][0])
     print_figure("model_band", band)
     print_figure("model_spare_low_mhz", low)
     print_figure("model_spare_high_mhz", high)

@@ -9,21 +9,17 @@ import sys
 from hyalo import frequency
 from hyalo.decks import Corner
 from hyalo.measure import MeasurementError, print_figure
-from hyalo.search import count, search, spares
-
-VCAL = 0.6
+from hyalo.search import VCAL, calibrate, count
 
 
 def main():
     corner = Corner()
-    model, _ = frequency.characterise(corner)
-    bands = {(band, tune): model.solve(band, tune)[0] for band in frequency.BANDS for tune in frequency.TUNES}
+    bands = {key: mhz for key, (mhz, _) in frequency.characterise(corner).solve_all().items()}
     for band in frequency.BANDS:
         print(f"band {band}: " + ", ".join(f"{bands[band, tune]:.1f}" for tune in frequency.TUNES)
               + f" MHz at {', '.join(str(tune) for tune in frequency.TUNES)} V, count {count(bands[band, VCAL])}")
-    band, trials = search({band: bands[band, VCAL] for band in frequency.BANDS})
+    band, trials, low, high = calibrate(bands)
     print("search: " + ", ".join(f"band {trial} counts {counted}" for trial, counted in trials))
-    low, high = spares(bands[band, 0.2], bands[band, 1.0])
     print_figure("band", band)
     print_figure("spare_low_mhz", low)
     print_figure("spare_high_mhz", high)

@@ -9,6 +9,7 @@ rounded down, and the logic may count one edge more.
 import math
 
 CARRIER_MHZ = 2140.0
+VCAL = 0.6
 COUNT_MHZ = 13.0
 TARGET_WORD = 165
 BITS = 3
@@ -34,3 +35,9 @@ def search(at_vcal_mhz):
 def spares(low_mhz, high_mhz):
     """Spare below and above the carrier of a band whose ends at vtune 0.2 and 1.0 V are given."""
     return CARRIER_MHZ - low_mhz, high_mhz - CARRIER_MHZ
+
+
+def calibrate(bands_mhz):
+    """Band, trials and spares of the search on {(band, vtune): MHz} at vtune 0.2, vcal and 1.0 V."""
+    band, trials = search({band: mhz for (band, tune), mhz in bands_mhz.items() if tune == VCAL})
+    return (band, trials) + spares(bands_mhz[band, 0.2], bands_mhz[band, 1.0])

@@ -82,3 +82,14 @@ def test_search_counts_round_down():
 
 def test_spares_are_measured_from_the_carrier():
     assert search.spares(2040.0, 2200.0) == (100.0, 60.0)
+
+
+def test_calibrate_takes_the_chosen_band_s_ends():
+    bands = {}
+    for band in range(8):
+        at_vcal = 13.0 * (170 - 1.5 * band) + 1
+        bands[band, 0.2], bands[band, search.VCAL], bands[band, 1.0] = at_vcal - 100.0, at_vcal, at_vcal + 60.0
+    band, trials, low, high = search.calibrate(bands)
+    assert band == 3
+    assert [trial for trial, _ in trials] == [4, 2, 3]
+    assert (low, high) == pytest.approx(search.spares(bands[3, 0.2], bands[3, 1.0]))

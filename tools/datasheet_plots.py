@@ -3,7 +3,6 @@
 usage: datasheet_plots.py SIGNOFF_DIR PLOT_DIR
 SIGNOFF_DIR is the run's folder (build/signoff/hyalo); the plots are written as PNG to PLOT_DIR.
 """
-import re
 import sys
 from pathlib import Path
 
@@ -12,11 +11,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from hyalo.decks import FIGURE  # noqa: E402
 from hyalo.measure import crossings, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 TUNES = ("02", "06", "10")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 TERMS = ("tank", "tail_device", "tail_gate", "pair_gates", "varactor_gates")
 VDD = {"tt": 1.2, "slow": 1.14, "fast": 1.26}
 
@@ -31,7 +30,7 @@ def read_figures(log):
             try:
                 found[match[1]] = float(match[2])
             except ValueError:
-                pass
+                raise SystemExit(f"{log}: unparsed figure line: {line.strip()}") from None
     return found
 
 

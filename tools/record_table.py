@@ -11,9 +11,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from hyalo.decks import figures  # noqa: E402
+from hyalo.measure import MeasurementError  # noqa: E402
+
 SPARE_MHZ = 15.0
 FIGURES = ("band", "spare_low_mhz", "spare_high_mhz", "f_vcal_mhz")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 PROCESS_NAMES = {"tt": "typical", "ss": "slow", "ff": "fast"}
 
 
@@ -26,15 +29,12 @@ def read_point(folder):
     log = folder / "command.log"
     if not log.is_file():
         return None, "no log"
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match and match[1] in FIGURES:
-            found[match[1]] = float(match[2])
-    if len(found) != len(FIGURES):
-        last = [line for line in log.read_text(errors="replace").splitlines() if line.strip()][-1:]
+    text = log.read_text(errors="replace")
+    try:
+        return figures(text, FIGURES), ""
+    except MeasurementError:
+        last = [line for line in text.splitlines() if line.strip()][-1:]
         return None, last[0] if last else "empty log"
-    return found, ""
 
 
 def points(record):
