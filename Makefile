@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/hyalo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic layout extracted test reset logic-bench flow crossings record clean
+.PHONY: all tables logic layout extracted test reset logic-bench flow crossings record powerup-calibrate pushing-sine clean
 
 # gdstk and KLayout's module in one interpreter: a venv over KLayout's python, made by .ci/run
 LAYOUT_PYTHON ?= build/venv/bin/python
@@ -80,9 +80,20 @@ record: extracted
 	exit $$status
 
 # shortest benches at the crossings of the ranges, outside CI
-CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank settle model
+CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank settle model pushing
 crossings: logic layout extracted
 	for bench in $(CROSSING_BENCHES); do signoff sim tools/crossings.toml $$bench || exit 1; done
+
+# one calibration from a cold supply at the slow corner, en 2 us after vdd, outside CI
+powerup-calibrate: logic extracted
+	signoff sim tools/outside.toml calibrate_powerup --corner slow
+
+# the pushing bench's step against a 1 MHz sine on vdd, at the band and vtune given, outside CI
+PUSHING_CORNER ?= tt
+PUSHING_BAND ?= 3
+PUSHING_TUNE ?= 0.46
+pushing-sine: extracted
+	PUSHING_BAND=$(PUSHING_BAND) PUSHING_TUNE=$(PUSHING_TUNE) signoff sim tools/outside.toml pushing_sine --corner $(PUSHING_CORNER)
 
 # the band-select logic through the kit's stock OpenROAD flow, with its slack and violations
 FLOW_DIR ?= build/flow

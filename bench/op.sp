@@ -49,5 +49,16 @@ echo "tank_common_mode_v = $&common_mode"
 echo "common_source_v = $&common_source"
 echo "tail_copy_error_pct = $&tail_copy_error"
 echo "pair_copy_error_pct = $&pair_copy_error"
+
+* vvar below vdd in run mode, from the varactor gates' leakage through its 2 Mohm, largest at
+* the bottom of vtune
+let vvar_drop_06 = 1000 * (v(vdd) - v(xdut.vvar))
+set drop_06 = $&vvar_drop_06
+alter vtune_src dc = 0.2
+op
+let vvar_drop_06 = $drop_06
+let vvar_drop_02 = 1000 * (v(vdd) - v(xdut.vvar))
+let vvar_drop = (vvar_drop_02 gt vvar_drop_06) * vvar_drop_02 + (vvar_drop_02 le vvar_drop_06) * vvar_drop_06
+echo "vvar_drop_mv = $&vvar_drop"
 .endc
 .end

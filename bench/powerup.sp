@@ -1,4 +1,4 @@
-powerup: the bias filters from a cold supply with en low, until the tail gate and vgn hold within 1 mV
+powerup: the bias filters from a cold supply with en low, until the tail gate, vgn and vvar hold within 1 mV
 .include $ROOT/circuit/hyalo.sp
 .include $ROOT/bench/lo_load.sp
 
@@ -19,27 +19,37 @@ xdut vdd 0 en iref vtune vcal lo_p lo_n band band band hold div_en div_out done 
 xload lo_p lo_n 0 lo_load
 
 .control
-save v(xdut.tail_gate) v(xdut.xbias.vgn_filtered)
+save v(xdut.tail_gate) v(xdut.xbias.vgn_filtered) v(xdut.vvar)
 tran 1n 3u 0 1n uic
 let tail_gate = v(xdut.tail_gate)
 let vgn = v(xdut.xbias.vgn_filtered)
+let vvar = v(xdut.vvar)
 meas tran tail_gate_final find tail_gate at=3u
 meas tran vgn_final find vgn at=3u
+meas tran vvar_final find vvar at=3u
 let tail_gate_error = abs(tail_gate - tail_gate_final)
 let vgn_error = abs(vgn - vgn_final)
+let vvar_error = abs(vvar - vvar_final)
 meas tran tail_gate_ready when tail_gate_error=1m fall=last
 meas tran vgn_ready when vgn_error=1m fall=last
+meas tran vvar_ready when vvar_error=1m fall=last
 meas tran tail_gate_late find tail_gate at=2.5u
 meas tran vgn_late find vgn at=2.5u
+meas tran vvar_late find vvar at=2.5u
 let tail_gate_change = abs(tail_gate_late - tail_gate_final)
 let vgn_change = abs(vgn_late - vgn_final)
-let late_change_mv = 1e3 * ((tail_gate_change gt vgn_change) * tail_gate_change + (tail_gate_change le vgn_change) * vgn_change)
+let vvar_change = abs(vvar_late - vvar_final)
+let late_change = (tail_gate_change gt vgn_change) * tail_gate_change + (tail_gate_change le vgn_change) * vgn_change
+let late_change_mv = 1e3 * ((late_change gt vvar_change) * late_change + (late_change le vvar_change) * vvar_change)
 let ready = (tail_gate_ready gt vgn_ready) * tail_gate_ready + (tail_gate_ready le vgn_ready) * vgn_ready
+let ready = (ready gt vvar_ready) * ready + (ready le vvar_ready) * vvar_ready
 let tail_gate_ready_ns = 1e9 * tail_gate_ready
 let vgn_ready_ns = 1e9 * vgn_ready
+let vvar_ready_ns = 1e9 * vvar_ready
 let bias_ready_ns = 1e9 * ready
 echo "tail_gate_ready_ns = $&tail_gate_ready_ns"
 echo "vgn_ready_ns = $&vgn_ready_ns"
+echo "vvar_ready_ns = $&vvar_ready_ns"
 echo "late_change_mv = $&late_change_mv"
 echo "bias_ready_ns = $&bias_ready_ns"
 .endc

@@ -13,8 +13,8 @@ vbankn_off bankn_off 0 {vdd}
 
 * common source operating point, pair on as in the oscillator
 iref_op vdd iref_op 50u
-xbias_op vdd 0 iref_op en done tail_gate_op vgn_op bias
-xcore_op vdd 0 tank_p_op tank_n_op vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off vgn_op en_n tail_gate_op tail_source_op core
+xbias_op vdd 0 iref_op en done tail_gate_op vgn_op vvar_op bias
+xcore_op vdd 0 tank_p_op tank_n_op vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off vgn_op en_n tail_gate_op tail_source_op vvar_op core
 xtank_op tank_p_op tank_n_op 0 tank_coil
 xdegen_op tail_source_op 0 0 tail_coil
 
@@ -22,8 +22,8 @@ xdegen_op tail_source_op 0 0 tail_coil
 * the pair's gates are grounded so that only the tail's noise reaches the common source;
 * vcommon_coil holds the common source at the operating point above and carries the tail current
 iref_coil vdd iref_coil 50u
-xbias_coil vdd 0 iref_coil en done tail_gate_coil vgn_coil bias
-xcore_coil vdd 0 tank_p_coil tank_n_coil vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off 0 en_n tail_gate_coil tail_source_coil core
+xbias_coil vdd 0 iref_coil en done tail_gate_coil vgn_coil vvar_coil bias
+xcore_coil vdd 0 tank_p_coil tank_n_coil vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off 0 en_n tail_gate_coil tail_source_coil vvar_coil core
 xtank_coil tank_p_coil tank_n_coil 0 tank_coil
 xdegen_coil tail_source_coil 0 0 tail_coil
 vcommon_coil xcore_coil.common 0 dc 0.3 ac 1
@@ -32,8 +32,8 @@ iprobe 0 tail_source_coil dc 0 ac 0
 
 * without coil, tail source on vss, reference current trimmed to equal drain current
 iref_plain vdd iref_plain 50u
-xbias_plain vdd 0 iref_plain en done tail_gate_plain vgn_plain bias
-xcore_plain vdd 0 tank_p_plain tank_n_plain vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off 0 en_n tail_gate_plain 0 core
+xbias_plain vdd 0 iref_plain en done tail_gate_plain vgn_plain vvar_plain bias
+xcore_plain vdd 0 tank_p_plain tank_n_plain vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off 0 en_n tail_gate_plain 0 vvar_plain core
 xtank_plain tank_p_plain tank_n_plain 0 tank_coil
 vcommon_plain xcore_plain.common 0 dc 0.3 ac 1
 hsense_plain sense_plain 0 vcommon_plain 1

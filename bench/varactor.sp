@@ -13,8 +13,8 @@ iref_op vdd iref_op 50u
 ven_op en_op 0 {vdd}
 ven_n_op en_n_op 0 0
 vdone done 0 0
-xbias_op vdd 0 iref_op en_op done tail_gate_op vgn_op bias
-xcore_op vdd 0 tank_p_op tank_n_op vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off vgn_op en_n_op tail_gate_op tail_source_op core
+xbias_op vdd 0 iref_op en_op done tail_gate_op vgn_op vvar_op bias
+xcore_op vdd 0 tank_p_op tank_n_op vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off vgn_op en_n_op tail_gate_op tail_source_op vvar_op core
 xtank_op tank_p_op tank_n_op 0 tank_coil
 xdegen_op tail_source_op 0 0 tail_coil
 
@@ -22,8 +22,8 @@ xdegen_op tail_source_op 0 0 tail_coil
 iref vdd iref 50u
 ven en 0 0
 ven_n en_n 0 {vdd}
-xbias vdd 0 iref en done tail_gate vgn bias
-xcore vdd 0 tank_p tank_n vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off vgn en_n tail_gate tail_source core
+xbias vdd 0 iref en done tail_gate vgn vvar bias
+xcore vdd 0 tank_p tank_n vtune bank_off bank_off bank_off bankn_off bankn_off bankn_off vgn en_n tail_gate tail_source vvar core
 xdegen tail_source 0 0 tail_coil
 
 * differential drive at the carrier, 1 ohm each side

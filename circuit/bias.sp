@@ -1,6 +1,6 @@
 * bias
 
-.subckt bias vdd vss iref en done tail_gate vgn
+.subckt bias vdd vss iref en done tail_gate vgn vvar
 
 * control complements
 * 1 um / 2 um, light load on en and done
@@ -48,7 +48,19 @@ xbypass_gp replica done vgn_filtered vdd sg13_lv_pmos w=16u l=0.13u ng=4
 * vsg 0.9 V, 360 ohm at the slow corner
 xvgn_switch vgn_filtered en_n vgn vdd sg13_lv_pmos w=10u l=0.13u ng=2
 
+* varactor gate bias, vdd at dc through 2 Mohm and filtered by 25 pF to vss, pole near 2 kHz with
+* the gates. Above it the varactors' coupling caps (2 x 4.6 pF to the tank, whose common mode follows
+* vdd) put about a quarter of vdd's variation on vvar, which cancels most of the pushing through
+* the common mode (pushing bench)
+xrv vdd vvar vss rhigh w=0.5u l=676u
+xcvs vvar vss cap_cmim w=129u l=129u
+* bypass while done is low, so that vvar follows vdd at power-up and during calibration;
+* about 75 ohm at the slow corner, 2 ns with the filter, so that the varactor gates' charge
+* at start-up and at each band switch leaves vvar within the gates' own settling
+xbypass_v vvar done vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
+
 * wire estimates
 xwt tail_gate vss cparasitic c=10f
 xwv vgn vss cparasitic c=10f
+xwvv vvar vss cparasitic c=10f
 .ends bias

@@ -1,6 +1,6 @@
 * oscillator core
 
-.subckt core vdd vss tank_p tank_n vtune bank0 bank1 bank2 bankn0 bankn1 bankn2 vgn en_n tail_gate tail_source
+.subckt core vdd vss tank_p tank_n vtune bank0 bank1 bank2 bankn0 bankn1 bankn2 vgn en_n tail_gate tail_source vvar
 
 * pmos pair, cross-coupled directly
 * 5 uA/um at 0.75 mA, gm/id 13, gmid lv_pmos tt L 0.13
@@ -38,9 +38,10 @@ xvar2b vtune gate_v2 vtune vtune sg13_lv_pmos w=200u l=0.5u ng=40
 * 4.6 pF, about twice the varactor's accumulation capacitance
 xcv1 tank_p gate_v1 cap_cmim w=55.5u l=55.5u
 xcv2 tank_n gate_v2 cap_cmim w=55.5u l=55.5u
-* gates at vdd, 2.5 kohm: 17 ns with the gate node, 6.4 nV/rtHz, under 4 % of the tank's loss
-xrv1 gate_v1 vdd vss rppd w=0.5u l=4.75u
-xrv2 gate_v2 vdd vss rppd w=0.5u l=4.75u
+* gates at vvar (vdd at dc, filtered in the bias), 2.5 kohm: 17 ns with the gate node,
+* 6.4 nV/rtHz, under 4 % of the tank's loss
+xrv1 gate_v1 vvar vss rppd w=0.5u l=4.75u
+xrv2 gate_v2 vvar vss rppd w=0.5u l=4.75u
 
 * bank, three binary bits of one unit each side per lsb
 xbit0 tank_p tank_n bank0 bankn0 vss bank_unit

@@ -11,8 +11,8 @@ xbankn2 bankn2 band2 vdd vss sg13g2_inv_1
 * enable complement for the buffer switch and the pair's gate clamps
 xen_n en_n en vdd vss sg13g2_inv_1
 
-xbias vdd vss iref en done tail_gate vgn bias
-xcore vdd vss tank_p tank_n vtune band0 band1 band2 bankn0 bankn1 bankn2 vgn en_n tail_gate tail_source core
+xbias vdd vss iref en done tail_gate vgn vvar bias
+xcore vdd vss tank_p tank_n vtune band0 band1 band2 bankn0 bankn1 bankn2 vgn en_n tail_gate tail_source vvar core
 xtank tank_p tank_n vss tank_coil
 xdegen tail_source vss vss tail_coil
 xbuf vdd vss tank_p tank_n buf_p buf_n iref en en_n buffer

@@ -230,3 +230,107 @@ built.
      - minor
      - The area of the bias block's capacitors is stated in the README.
      - README
+
+Review of the specification as built
+------------------------------------
+
+The built design, with every row met on the extracted core, was read and simulated
+beyond its rows. Two serious findings concern the supply and are repaired here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The varactor gates were biased at vdd through 2.5 kohm, so vdd reached the tank at
+       almost the full tuning slope. At tt, band 3, vtune 0.46 V (2110.6 MHz) a step of vdd
+       moved the frequency by -268.6 MHz/V, and 8.7 nV/rtHz of supply noise at 1 MHz would
+       bring the phase noise to -112 dBc/Hz.
+     - serious
+     - The gates' resistors go to a new node vvar, which the bias holds at vdd through
+       2 Mohm and filters with 25 pF. Above the filter's corner the varactors' coupling
+       capacitors put about a quarter of vdd's variation on vvar, which cancels most of
+       the pushing through the tank's common mode.
+     - ``pushing`` bench at every corner (rows ``supply_pushing``, ``pushing_settled``);
+       the model's supply term in ``phase_noise``
+   * - R23
+     - A filtered varactor bias that charges only through its resistor after power-up
+       would count the first trials 52 to 85 MHz high when en rises 2 us after vdd.
+     - serious
+     - A pmos ties vvar to vdd while done is low, on the quiet side of the 2.5 kohm gate
+       resistors, so no switch sits on the varactor gates themselves (R16).
+     - ``powerup`` bench (row ``bias_ready``, which now holds vvar); one calibration from a
+       cold supply with en 2 us after vdd at the slow corner (``make powerup-calibrate``,
+       outside CI, recorded in ``doc/crossings.rst``)
+
+Review of the supply change
+---------------------------
+
+The change that repairs R22 and R23 was given, with the specification, to a reviewer who
+had no part in it. The reviewer read the circuit and ran step, .ac and .noise runs of the
+analog top (extracted core, other blocks as schematics) at tt, slow and fast. The first
+form of the change had 6 pF from vvar to vdd beside 14 pF to vss, meant as a fraction of
+0.3. The findings below were fixed before the change was signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - The varactors' coupling capacitors (2 x 4.6 pF) join the divider and their tank side
+       follows vdd, so vvar carried 0.43 to 0.47 of vdd at 1 MHz rather than 0.3. The pushing
+       was -78.9 MHz/V at tt (band 3, 2112 MHz) and -91.3 MHz/V at fast (band 4, 2103 MHz),
+       against 60.
+     - serious
+     - The capacitor to vdd is removed and vvar has 25 pF to vss alone. The coupling
+       capacitors now set the fraction, 0.24 to 0.26 at 1 MHz.
+     - row ``supply_pushing``; the ``pushing`` bench prints vvar's share of vdd at each point
+   * - R34
+     - No fixed fraction reaches the plan's 30 MHz/V at every corner. With vvar held, the
+       pushing through the common mode is +33 to +83 MHz/V and the varactors' sensitivity to
+       vvar -182 to -315 MHz/V over tt, slow and fast in the receive band. The row holds for
+       fractions from 0.12 to 0.33, and the best, 0.25, leaves about 35 MHz/V.
+     - minor
+     - The fraction is set near 0.25 and the budget is the row's 60 MHz/V. The stretch row
+       needs a cut of the common-mode path, which is left open.
+     - row ``supply_pushing``
+   * - R35
+     - vtune now reaches vvar through the varactors. At tt, band 3, vtune 0.46 V the
+       varactors see 7 % less of a vtune change above about 10 kHz than at DC, and the last
+       7 % of each step settles over about 60 us.
+     - minor
+     - The README and datasheet state the tuning gain's step with its corner. A PLL whose
+       bandwidth lies well above the filter's corner tracks it as a slow disturbance.
+     - the ``pushing`` bench prints vvar's share of vtune at 100 kHz at each point
+   * - R36
+     - The bias_ready row checks vvar with done low, when the bypass ties it to vdd. In run
+       mode at fast and 85 C the varactor gates' leakage holds vvar 2.7 to 4.7 mV below vdd,
+       0.9 to 1.5 MHz, and no row covers it.
+     - minor
+     - The op bench prints vvar's drop below vdd in run mode at vtune 0.6 and 0.2 V.
+     - row ``vvar_dc`` (at most 10 mV)
+   * - R37
+     - The README still showed the varactor gates at vdd and the old capacitor area.
+     - minor
+     - Updated.
+     - reading
+
+The reviewer found these sound: the charge injected when done rises (at most 1 mV, 0.3
+MHz), vvar's noise (the varactor gates' common mode falls from 4.63 to 3.25 nV/rtHz at 1 MHz
+at the operating point, and the 2 Mohm adds about 0.5 nV/rtHz), the step method (runs
+without a step read -0.1 to +1.4 MHz/V with windows drifting up to 0.03 MHz), the other
+biases tied to vdd (the buffer's input divider, the bank's inverters and pull resistors and
+the LO drivers settle within 20 ns, so the step includes them, and vgn and the tail gate
+move by 2 to 3 % of it), and vvar's settling through the bypass (12 to 26 ns). The
+reviewer did not run the calibrate, settle, startup and powerup benches, mismatch, the
+crossings or the 1 MHz sine, and did not check the layout.

@@ -286,3 +286,54 @@ third-harmonic admittance under the swing from the two drives of each point, and
 quantity's slope in frequency from a second drive frequency at the middle amplitude. The
 worst band was then 0.04 % (tt), 0.08 % (slow) and 0.10 % (fast) off, in runs outside
 sign-off on the same extracted core.
+
+Varactor bias divider
+---------------------
+
+The first filtered varactor bias put 6 pF of cap_cmim from vvar to vdd beside 14 pF to
+vss, meant to carry 0.3 of vdd's variation onto vvar. It left out the varactors' coupling
+capacitors (2 x 4.6 pF), which tie the varactor gates, and through 2.5 kohm vvar, to the
+tank's common mode, and that follows vdd. With them the fraction would have been about
+0.44 and the pushing about -70 MHz/V (by hand from the runs with vvar held). The capacitor
+to vdd was removed, and the filter is 25 pF to vss alone, so that the coupling capacitors
+set the fraction. Both are cap_cmim, so the fraction holds over the capacitor corners.
+
+With vvar held still by 10 nF (runs outside sign-off, step of 40 mV on vdd in run mode),
+the pushing through the common mode was +56 to +67 MHz/V at tt (band 3, vtune 0.46 to
+0.9 V), +80 to +104 MHz/V at slow (band 2) and +30 to +47 MHz/V at fast (band 4), and the
+varactors' own sensitivity to vvar -97 to -330 MHz/V. No single fraction cancels both at
+every corner. A fraction near 0.25 leaves about 30 to 40 MHz/V at the extremes by these
+figures, which set the filter's size.
+
+Varactor charge at start-up
+---------------------------
+
+A pushing run started in run mode from the operating point read 2104.4 MHz where the
+same point with vvar held read 2110.8 MHz (tt, band 3, vtune 0.46 V). When the swing
+builds up, the varactor gates' mean charge changes, and with vvar filtered that charge
+lands on vvar's capacitor (about 20 mV) and leaves it only through 2 Mohm, over about
+75 us. In the IP the VCO starts in calibrate mode, with vvar tied to vdd by its bypass,
+so the pushing bench and the model's supply run start in calibrate mode and raise done
+at 90 ns, before their windows.
+
+Varactor bias bypass
+--------------------
+
+With a 4 um pmos bypassing vvar's filter (600 ohm at slow), the model bench failed at two
+crossings of ``make crossings``: at ss, 1.26 V, -20 C a point in band 1 near 2125 MHz still
+moved 0.57 MHz within its window, and at ff, 1.26 V, 85 C with slow passives a driven run of
+the core still moved 2.4 fF between its windows. The varactor gates' charge at start-up
+passed through the bypass into 25 pF, 15 ns on top of the gates' own 17 ns. The bypass is
+now 32 um (75 ohm at slow, 2 ns).
+
+Pushing from a step
+-------------------
+
+The first pushing bench took the change of frequency between settled windows before and
+after the step, and at tt (band 3, vtune 0.46 V) it read -7.8 MHz/V, where a 1 MHz sine of
+20 mV on vdd gave -6.7 MHz/V in phase and -11.5 MHz/V in quadrature, 13.3 MHz/V in all
+(``make pushing-sine``). When vdd steps, the tank's common mode kicks the varactor gates
+through their coupling capacitors, and the gates return through 2.5 kohm with about 17 ns.
+That settling is fast against 1 us but not negligible: it is a high-pass share that at
+1 MHz lies in quadrature. The bench now adds the quadrature that it takes from the phase
+that the oscillator loses while the gates settle, which gives 14.5 MHz/V at the same point.

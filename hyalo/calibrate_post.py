@@ -8,9 +8,10 @@ import numpy as np
 from hyalo.measure import MeasurementError, count_edges, crossings, frequency, print_figure, read_wrdata
 
 CARRIER_MHZ = 2140.0
-HOLD_END = 1.45e-6
-LOW_WINDOW = (1.49e-6, 1.518e-6)
-HIGH_WINDOW = (1.56e-6, 1.588e-6)
+# the charge pump's steps, from en's rise at 10 ns in the calibrate deck
+HOLD_END = 1.44e-6
+LOW_WINDOW = (1.48e-6, 1.508e-6)
+HIGH_WINDOW = (1.55e-6, 1.578e-6)
 COLUMNS = ["v(lo_p)", "v(done)", "v(en)", "v(vtune)", "v(band0)", "v(band1)", "v(band2)", "i(vdd)", "v(div_out)"]
 REFERENCE_PERIOD = 1 / 26e6
 # the msb is set one reference cycle before the first window; each trial takes ten cycles,
@@ -70,7 +71,8 @@ def main():
         print(f"trial {trial}: band {band} counted {count}")
         print_figure(f"trial{trial}_band", band)
         print_figure(f"trial{trial}_count", count)
-    if done + 30e-9 > HOLD_END:
+    hold_end = enabled + HOLD_END
+    if done + 30e-9 > hold_end:
         raise MeasurementError(f"done at {done * 1e6:.3f} us leaves no window before the charge pump returns")
 
     after = np.searchsorted(time, done + 10e-9)
@@ -78,17 +80,18 @@ def main():
     print(f"band {band} chosen")
     print_figure("band", band)
 
-    window = (done + 20e-9, HOLD_END)
+    window = (done + 20e-9, hold_end)
     inside = (time >= window[0]) & (time <= window[1])
     calibrated = frequency(time, data["v(lo_p)"], *window, level=vdd / 2) / 1e6
     print_figure("f_cal_mhz", calibrated)
     print_figure("vtune_cal_v", data["v(vtune)"][inside].mean())
-    print_figure("power_mw", -np.trapezoid(data["i(vdd)"][inside], time[inside]) / (window[1] - window[0]) * vdd * 1e3)
+    span = time[inside][-1] - time[inside][0]
+    print_figure("power_mw", -np.trapezoid(data["i(vdd)"][inside], time[inside]) / span * vdd * 1e3)
     lo = data["v(lo_p)"][inside]
     print_figure("lo_swing_v", lo.max() - lo.min())
 
-    low = tuned_frequency(data, LOW_WINDOW, 0.2)
-    high = tuned_frequency(data, HIGH_WINDOW, 1.0)
+    low = tuned_frequency(data, [enabled + edge for edge in LOW_WINDOW], 0.2)
+    high = tuned_frequency(data, [enabled + edge for edge in HIGH_WINDOW], 1.0)
     print_figure("f_low_mhz", low)
     print_figure("f_high_mhz", high)
     print_figure("spare_low_mhz", CARRIER_MHZ - low)

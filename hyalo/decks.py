@@ -76,8 +76,10 @@ def open_top(corner):
     return text
 
 
-def fixture(corner, done, tune, bands, extra="", coil=True):
-    """The analog top with its bench around it; tune and bands[k] are source values or pwl().
+def fixture(corner, done, tune, bands, extra="", coil=True, supply="{vdd}"):
+    """The analog top with its bench around it; tune, bands[k] and supply are source values or pwl().
+
+    done is a bool, or a source value or pwl() for a change of mode within the run.
 
     Without its coil the top is hyalo_open, for a drive across the tank.
     """
@@ -90,11 +92,11 @@ def fixture(corner, done, tune, bands, extra="", coil=True):
         f".include {corner.pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         f".include {corner.root}/bench/lo_load.sp",
         f".include {corner.root}/bench/tank_noise.sp",
-        "vdd vdd 0 {vdd}",
+        f"vdd vdd 0 {supply}",
         "iref vdd iref 50u",
         "ven en_src 0 {vdd}",
         "ren en_src en 1k",
-        f"vdone done 0 {corner.vdd if done else 0}",
+        f"vdone done 0 {done if isinstance(done, str) else corner.vdd if done else 0}",
         "vhold hold 0 0",
         "vdiv_en div_en 0 0",
         "vcal_src vcal_s 0 0.6",

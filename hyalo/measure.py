@@ -110,6 +110,8 @@ def _arrays(t, v):
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
         raise MeasurementError(f"time and value need the same length of at least 2, got {t.shape} and {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("time or value holds a number that is not finite")
     return t, v
 
 

@@ -18,9 +18,11 @@ density at 1 MHz, the tail device's own noise from a lone kit device at the tail
 and the tank's loss, Q and noise factor.
 
 L(1 MHz) is the power sum of Leeson's term for the tank and the FM term
-(K d)^2 / (2 fm^2) of each node. It is an estimate: ngspice has no periodic noise
-analysis, so the pair's noise factor comes from its devices' thermal noise at the
-operating point and the tail's noise at twice the carrier from .noise.
+(K d)^2 / (2 fm^2) of each node and of the supply, whose 10 nV/rtHz of white noise
+acts through the pushing that a step of vdd gives in run mode (hyalo/supply.py). It is
+an estimate: ngspice has no periodic noise analysis, so the pair's noise factor comes
+from its devices' thermal noise at the operating point and the tail's noise at twice
+the carrier from .noise.
 """
 import math
 import resource
@@ -34,12 +36,15 @@ from hyalo.frequency import BANDS, TUNES
 from hyalo.decks import Corner, bit_levels, figures, fixture, pwl, simulate
 from hyalo.measure import MeasurementError, amplitude, frequency, phasor, print_figure, read_wrdata, worst
 from hyalo.phase_noise import BOLTZMANN, fm_term, leeson, power_sum, sensitivities
-from hyalo.search import CARRIER_MHZ, COUNT_MHZ, TARGET_WORD, calibrate
+from hyalo.search import CARRIER_MHZ, VCAL, calibrate, choosable
+from hyalo.supply import step_run
 
 OFFSET = 1e6
 # offsets of the spectrum for the datasheet, two a decade; 1 MHz is the third
 SPECTRUM = (1e5, 10 ** 5.5, 1e6, 10 ** 6.5, 1e7)
 FM_NODES = ("tail_gate", "pair_gates", "varactor_gates", "vgn", "tail_device")
+# white noise on vdd that the phase noise is stated with, V/rtHz
+SUPPLY_NOISE = 10e-9
 SPARE_MHZ = 15.0
 
 # table transients: a segment per band, the first one longer for start-up
@@ -49,7 +54,6 @@ WINDOW = 14e-9
 MAX_DRIFT_MHZ = 0.5
 
 # runs from the operating point, one per vtune or perturbation
-POINT_STOP = 120e-9
 POINT_WINDOW = (90e-9, 120e-9)
 
 # injected currents: into vgn, into the tail gate and into the common source
@@ -115,14 +119,14 @@ def run_table(corner, tune):
     return results
 
 
-def point_deck(corner, band, tune, injections):
+def point_deck(corner, band, tune, injections, stop=POINT_WINDOW[1]):
     sources = "\n".join(f"i{node} 0 {target} dc {current:.6g}" for node, (target, current) in injections.items())
     extra = "\n".join([
         "xnoise xdut.tank_p xdut.tank_n tank_noise delay=1n",
         sources,
         ".control",
         "save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.gate_n1) v(xdut.xcore.gate_n2) v(xdut.tail_gate)",
-        f"tran 5p {POINT_STOP:.6g} 0 5p",
+        f"tran 5p {stop:.6g} 0 5p",
         "set wr_singlescale", "set wr_vecnames",
         "wrdata point.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.gate_n1) v(xdut.xcore.gate_n2) v(xdut.tail_gate)",
         ".endc", ".end"])
@@ -132,17 +136,17 @@ def point_deck(corner, band, tune, injections):
 INJECTION_NODES = {"vgn": "xdut.vgn", "tail_gate": "xdut.tail_gate", "common": "xdut.xcore.common"}
 
 
-def run_point(corner, name, band, tune, perturbation=None):
+def run_point(corner, name, band, tune, perturbation=None, window=POINT_WINDOW):
     """A settled point from the operating point: frequency, amplitude and the bias nodes' means."""
     injections = {}
     if perturbation:
         injections[perturbation] = (INJECTION_NODES[perturbation], PERTURBATIONS[perturbation])
-    folder, _ = simulate(corner, name, point_deck(corner, band, tune, injections), ["point.txt"])
+    folder, _ = simulate(corner, name, point_deck(corner, band, tune, injections, window[1]), ["point.txt"])
     columns = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.xcore.gate_n1)", "v(xdut.xcore.gate_n2)", "v(xdut.tail_gate)"]
     data = read_wrdata(folder / "point.txt", columns)
     time = data["time"]
     differential = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
-    begin, end = POINT_WINDOW
+    begin, end = window
     middle = (begin + end) / 2
     drift = (frequency(time, differential, middle, end) - frequency(time, differential, begin, middle)) / 1e6
     if not abs(drift) <= MAX_DRIFT_MHZ:
@@ -158,31 +162,22 @@ def run_point(corner, name, band, tune, perturbation=None):
 
 
 def crossing_tune(points, target_mhz):
-    """vtune at which a band reaches target_mhz, on the quadratic through its three table points."""
-    tunes = np.array(TUNES)
-    values = np.array([points[tune] for tune in TUNES]) - target_mhz
+    """vtune at which a band reaches target_mhz, on the quadratic through its three points {vtune: MHz}."""
+    tunes = np.array(sorted(points))
+    if len(tunes) != 3:
+        raise MeasurementError(f"need three points, got {len(tunes)}")
+    values = np.array([points[tune] for tune in tunes]) - target_mhz
     roots = np.roots(np.polyfit(tunes, values, 2))
-    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and TUNES[0] <= root.real <= TUNES[-1]]
+    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and tunes[0] <= root.real <= tunes[-1]]
     if len(inside) != 1:
         raise MeasurementError(f"no single vtune reaches {target_mhz} MHz: {roots}")
     return float(inside[0])
 
 
 def candidate_bands(table):
-    """Bands that the search can choose here, with a count one edge either way of f / 13 MHz.
-
-    Band b is chosen when its count reaches T and the next band's count does not. A
-    count can reach T when f exceeds 13 (T - 1) MHz, and can fall short when f is
-    below 13 T MHz.
-    """
-    at_vcal = {band: table[band, 0.6][0] for band in BANDS}
-    chosen = []
-    for band in BANDS:
-        reaches = at_vcal[band] > COUNT_MHZ * (TARGET_WORD - 1)
-        next_below = band == BANDS[-1] or at_vcal[band + 1] < COUNT_MHZ * TARGET_WORD
-        covers = table[band, 0.2][0] <= CARRIER_MHZ - SPARE_MHZ and table[band, 1.0][0] >= CARRIER_MHZ + SPARE_MHZ
-        if reaches and next_below and covers:
-            chosen.append(band)
+    """Bands that the search can choose here and that cover the carrier with spare at 0.2 and 1.0 V."""
+    chosen = [band for band in choosable({band: table[band, VCAL][0] for band in BANDS})
+              if table[band, 0.2][0] <= CARRIER_MHZ - SPARE_MHZ and table[band, 1.0][0] >= CARRIER_MHZ + SPARE_MHZ]
     if not chosen:
         raise MeasurementError(f"no band can be calibrated to {CARRIER_MHZ} MHz with {SPARE_MHZ} MHz spare")
     return chosen
@@ -210,10 +205,10 @@ def noise_deck(corner, band, tune, f0):
         "* the tail alone near twice the carrier, as the tailnoise bench holds it: a second core",
         "* and bias with the pair's gates at vss and the common source held at the first one's voltage",
         "itn_ref vdd tn_iref 50u",
-        "xtn_bias vdd 0 tn_iref en done tn_tail_gate tn_vgn bias",
+        "xtn_bias vdd 0 tn_iref en done tn_tail_gate tn_vgn tn_vvar bias",
         "vtn_off tn_off 0 0",
         "vtn_offn tn_offn 0 {vdd}",
-        "xtn_core vdd 0 tn_tank_p tn_tank_n vtune tn_off tn_off tn_off tn_offn tn_offn tn_offn 0 0 tn_tail_gate tn_tail_source core",
+        "xtn_core vdd 0 tn_tank_p tn_tank_n vtune tn_off tn_off tn_off tn_offn tn_offn tn_offn 0 0 tn_tail_gate tn_tail_source tn_vvar core",
         "xtn_tank tn_tank_p tn_tank_n 0 tank_coil",
         "xtn_degen tn_tail_source 0 0 tail_coil",
         "vtn_common xtn_core.common 0 dc 0.3 ac 1",
@@ -323,7 +318,9 @@ def band_terms(corner, band, table):
     with ThreadPoolExecutor(2) as pool:
         futures = {label: pool.submit(run_point, corner, f"band{band}_{label}", band, tune, perturbation)
                    for label, (tune, perturbation) in jobs.items()}
+        supply_step = pool.submit(step_run, corner, f"band{band}_supply", band, tunes[CARRIER_MHZ])
         runs = {label: future.result() for label, future in futures.items()}
+        k_supply = supply_step.result()["pushing"]
 
     # steepest slope that the band can use, over 2125 to 2155 MHz
     ordered = sorted(tunes.values())
@@ -369,6 +366,7 @@ def band_terms(corner, band, table):
     def at_offset(offset, density):
         found = {"tank": leeson(offset, f0, rp, base["amplitude"], q, noise_factor, corner.kelvin)}
         found.update({node: fm_term(offset, density(node), gain) for node, gain in gains.items()})
+        found["supply"] = fm_term(offset, SUPPLY_NOISE, k_supply)
         return found
 
     terms = at_offset(OFFSET, lambda node: values[f"density_{node}"])
@@ -378,7 +376,7 @@ def band_terms(corner, band, table):
         "vtune_v": tunes[CARRIER_MHZ], "f0_mhz": base["mhz"], "amplitude_v": base["amplitude"], "rp_ohm": rp, "q": q,
         "noise_factor": noise_factor, "tuning_slope_mhz_per_v": tuning_slope / 1e6,
         "k_pair_gates_mhz_per_v": k_pair / 1e6, "k_tail_gate_mhz_per_v": k_tail_gate / 1e6,
-        "k_tail_current_mhz_per_ma": k_common / 1e9, "tail_current_ma": values["coil_current"] * 1e3,
+        "k_tail_current_mhz_per_ma": k_common / 1e9, "k_supply_mhz_per_v": k_supply / 1e6, "tail_current_ma": values["coil_current"] * 1e3,
         "copy_error_pct": copy_error,
         "tail_device_pa": values["density_tail_device"] * 1e12,
         "tail_gate_nv": values["density_tail_gate"] * 1e9, "pair_gates_nv": values["density_pair_gates"] * 1e9,

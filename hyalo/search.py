@@ -32,6 +32,19 @@ def search(at_vcal_mhz):
     return band, trials
 
 
+def choosable(at_vcal_mhz):
+    """Bands that the search can choose, with a count one edge either way of f / 13 MHz.
+
+    Band b is chosen when its count reaches the target and the next band's count does not.
+    A count can reach the target when f exceeds 13 (T - 1) MHz, and can fall short when f
+    is below 13 T MHz.
+    """
+    last = max(at_vcal_mhz)
+    return [band for band, mhz in sorted(at_vcal_mhz.items())
+            if mhz > COUNT_MHZ * (TARGET_WORD - 1)
+            and (band == last or at_vcal_mhz[band + 1] < COUNT_MHZ * TARGET_WORD)]
+
+
 def spares(low_mhz, high_mhz):
     """Spare below and above the carrier of a band whose ends at vtune 0.2 and 1.0 V are given."""
     return CARRIER_MHZ - low_mhz, high_mhz - CARRIER_MHZ

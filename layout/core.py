@@ -12,6 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # tank buses on TopMetal1, either side of the centre column
 BUS = (22.0, 25.0)
 
+# varactor gate bias on Metal4 above the vdd rail
+VVAR = (1.6, 2.6)
+
 
 def supply_taps(d, kit, kind, x0, y0, x1, y1):
     """A row of 1 um ties along a strip, joined on Metal1."""
@@ -247,7 +250,7 @@ def tail_caps(d, kit, tail_nets):
 
 
 def varactors(d, kit, sign):
-    """One side's varactor in two rows above its coupling cap, and the gate resistor to vdd."""
+    """One side's varactor in two rows above its coupling cap, and the gate resistor to vvar; returns its riser."""
     w, l, ng = 200.0, 0.5, 40
     width = ng * (l + 0.38) + 0.3
     xcv = cap(d, kit, 55.5, -30.6 - 55.5 if sign < 0 else 30.6, -106.0)
@@ -281,7 +284,7 @@ def varactors(d, kit, sign):
     d.stack("Metal2", "Metal5", centre - 1.5, -48.6, centre + 1.5, -47.14)
     d.rect("Metal5", centre - 1.5, -48.6, centre + 1.5, xcv["bottom"][3] - 0.2)
 
-    # 2.5 kohm to vdd beyond the outer end
+    # 2.5 kohm to vvar beyond the outer end
     rx = outer + sign * 3.0 - 0.25
     d.place(kit.cell("rppd", w="0.5u", l="4.75u"), rx, -45.0)
     d.rect("Via1", rx + 0.155, -45.375, rx + 0.345, -45.185)
@@ -290,12 +293,13 @@ def varactors(d, kit, sign):
     d.rect("Via1", rx + 0.155, -40.065, rx + 0.345, -39.875)
     vx = sorted((rx + 0.25 - 0.5, rx + 0.25 + 0.5))
     d.stack("Metal2", "Metal3", vx[0], -40.2, vx[1], -39.4)
-    d.rect("Metal3", vx[0], -40.2, vx[1], 0.3)
-    d.stack("Metal2", "Metal3", vx[0], -1.9, vx[1], 0.3)
+    d.rect("Metal3", vx[0], -40.2, vx[1], VVAR[1])
+    d.stack("Metal2", "Metal4", vx[0], VVAR[0], vx[1], VVAR[1])
 
     # top plate to the tank bus
     x0, x1 = sorted((sign * 31.5, sign * BUS[0]))
     d.rect("TopMetal1", x0, -80.0, x1, -76.0)
+    return vx
 
 
 def bank_unit(library, kit):
@@ -396,8 +400,9 @@ def build(path):
     nmos = nmos_pair(d, kit)
     tail_nets = tail(d, kit, nmos["common"])
     bank_top = tail_caps(d, kit, tail_nets) - 3.0
-    for sign in (-1, 1):
-        varactors(d, kit, sign)
+    risers = [varactors(d, kit, sign) for sign in (-1, 1)]
+    d.rect("Metal4", risers[0][0], VVAR[0], risers[1][1], VVAR[1])
+    d.label("vvar", "Metal2", (risers[0][0] + risers[0][1]) / 2, (VVAR[0] + VVAR[1]) / 2)
     d.rect("Metal4", -80.0, -37.8, 80.0, -36.8)
     # bank ties reach vss through a tab under the common-source cap's bottom plate
     d.rect("Metal5", -1.0, bank_top - 1.0, 1.0, bank_top + 3.5)

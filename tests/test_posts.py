@@ -349,7 +349,7 @@ def window(trial):
     return opens, opens + 8 * REFERENCE
 
 
-def write_calibrate(folder, low, high, calibrated=2141.5, done=True):
+def write_calibrate(folder, low, high, calibrated=2141.5, done=True, delay=0.0):
     lo_corners, lo_levels = square_corners([(EN_RISE + 1e-9, DONE_RISE, 2300.0), (DONE_RISE, 1.455e-6, calibrated),
                                             (1.455e-6, 1.525e-6, low), (1.525e-6, 1.59e-6, high)])
     # the divided clock runs at each trial's rate from just before its window to just after
@@ -374,7 +374,7 @@ def write_calibrate(folder, low, high, calibrated=2141.5, done=True):
         columns[f"v(band{bit})"] = VDD * ((band >> bit) & 1)
     columns["i(vdd)"] = ramp(time, DONE_RISE + 10e-9, 100e-12, -3.5e-3, -3.0e-3)
     columns["v(div_out)"] = np.interp(time, div_corners, div_levels)
-    write_wrdata(folder / "calibrate.txt", time, columns)
+    write_wrdata(folder / "calibrate.txt", time + delay, columns)
     return folder
 
 
@@ -391,6 +391,18 @@ def test_calibrate_figures(tmp_path, monkeypatch, capsys):
     assert found["spare_low_mhz"] == pytest.approx(72.0, abs=0.01)
     assert found["spare_high_mhz"] == pytest.approx(86.5, abs=0.01)
     assert found["lo_ok"] == 1
+
+
+def test_calibrate_windows_follow_en(tmp_path, monkeypatch, capsys):
+    # the same record 2.09 us later, as after a power-up wait, gives the same figures
+    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5, delay=2.09e-6), monkeypatch, capsys)
+    assert found["cal_time_us"] == pytest.approx(1.39, abs=1e-5)
+    assert found["band"] == 5
+    assert found["f_cal_mhz"] == pytest.approx(2141.5, abs=0.01)
+    assert found["power_mw"] == pytest.approx(3.6, rel=1e-3)
+    assert found["f_low_mhz"] == pytest.approx(2068.0, abs=0.01)
+    assert found["f_high_mhz"] == pytest.approx(2226.5, abs=0.01)
+    assert [found[f"trial{trial}_band"] for trial in (1, 2, 3)] == [4, 6, 5]
 
 
 def test_calibrate_trials(tmp_path, monkeypatch, capsys):

@@ -16,7 +16,7 @@ from hyalo.measure import crossings, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 TUNES = ("02", "06", "10")
-TERMS = ("tank", "tail_device", "tail_gate", "pair_gates", "varactor_gates")
+TERMS = ("tank", "tail_device", "tail_gate", "pair_gates", "varactor_gates", "supply")
 VDD = {"tt": 1.2, "slow": 1.14, "fast": 1.26}
 
 

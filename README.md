@@ -8,10 +8,11 @@ HYALO is a self-calibrating LC VCO for the WCDMA receive LO (2.11 to 2.17 GHz) o
         +------+------+
         |  pmos pair  |  direct cross-coupling           vcal --[hold]-- vtune (varactor wells, <= 100 pF)
  tank_p +-----+-------+ tank_n
-        | 3 nH, Q 15  |--- varactors (gates at vdd through 2.5 kohm, coupled through cap_cmim)
+        | 3 nH, Q 15  |--- varactors (gates at vvar through 2.5 kohm, coupled through cap_cmim)
         |             |--- bank: 3 bits of cap_cmim + sg13_lv switch
         |  nmos pair  |  cross-coupled through cap_cmim, gates through 3 kohm, clamped to vss while en is low
         +------+------+ common (2 pF)                          ^ vgn: replica 200 uA, 500 kohm / 10 pF, bypassed while done is low
+               |                                                       ^ vvar: 2 Mohm from vdd / 25 pF, bypassed while done is low
                |                                     tank --C--> CML buffer --C--> self-biased
          tail nmos <-- 1 Mohm / 40 pF (bypassed while done is low) <-- 1:30 <-- iref   inverters --> lo_p, lo_n
                |                                                                          |
@@ -22,7 +23,9 @@ HYALO is a self-calibrating LC VCO for the WCDMA receive LO (2.11 to 2.17 GHz) o
                                                               +----------------+<-- target[7:0], en
 ```
 
-The bias network has two modes, set by done. In calibrate mode (done low, which includes the time while en is low) a switch bypasses the series resistor of each bias filter, so the tail gate and the pair's gate bias settle within tens of nanoseconds of enable, of a band switch and of vtune's step to vcal. In run mode (done high) the switches open, and the tail gate and the pair's gate bias are filtered at about 4 kHz and 32 kHz, far below the 1 MHz offset. No filter resistor carries DC current, so the frequency is the same in both modes. The enable clamps the pair's gates, not the tail's, so the tail gate keeps its bias and its filter while en is low.
+The bias network has two modes, set by done. In calibrate mode (done low, which includes the time while en is low) a switch bypasses the series resistor of each bias filter, so the tail gate, the pair's gate bias and the varactor gates' bias (vvar) settle within tens of nanoseconds of enable, of a band switch and of vtune's step to vcal. In run mode (done high) the switches open, and the tail gate, the pair's gate bias and vvar are filtered at about 4 kHz, 32 kHz and 2 kHz, far below the 1 MHz offset. No filter resistor carries DC current, so the frequency is the same in both modes. The enable clamps the pair's gates, not the tail's, so the tail gate keeps its bias and its filter while en is low.
+
+vvar is vdd at DC, which keeps the varactors out of inversion at the top of vtune. Above its filter's corner it carries about a quarter of vdd's variation, set by the varactors' coupling capacitors to the tank, whose common mode follows vdd, against the filter's 25 pF. That share cancels most of the frequency's pushing through the tank's common mode (about +30 to +100 MHz/V on its own), so the pushing by vdd at 1 MHz stays within the project's row supply_pushing (at most 60 MHz/V) at every corner, in every band that the search can choose. The phase noise is given for 10 nV/rtHz of white noise on vdd. The same capacitors carry 3 to 10 % of a step of vtune onto vvar, which then returns over about 75 us, so above a few kHz the tuning gain is that much lower than at DC (small-signal, every corner, vtune 0.3 to 0.9 V). A PLL whose bandwidth lies well above the filter's corner tracks this as a slow disturbance.
 
 ## Ports
 
@@ -39,7 +42,7 @@ The bias network has two modes, set by done. In calibrate mode (done low, which 
 | done | output | calibration finished |
 | band[2:0] | output | chosen band |
 
-Frequency rises with vtune. One count of the target word is 13 MHz. The chosen band is the one with most capacitance whose count at vcal is at least the target. The bias block's filter capacitors are 50 pF of cap_cmim (about 33,600 um2), which the layout must place beside the core. While en is low the LO drivers' self-biased inverters draw about 0.5 mA (tt), since they have no enable of their own, and the bias network's mirror and replica draw about 0.4 mA, so the IP draws about 1.0 mA from vdd with en low (tt, operating point).
+Frequency rises with vtune. One count of the target word is 13 MHz. The chosen band is the one with most capacitance whose count at vcal is at least the target. The bias block's filter capacitors are 75 pF of cap_cmim (about 50,200 um2), which the layout must place beside the core. While en is low the LO drivers' self-biased inverters draw about 0.5 mA (tt), since they have no enable of their own, and the bias network's mirror and replica draw about 0.4 mA, so the IP draws about 1.0 mA from vdd with en low (tt, operating point).
 
 ## Results
 
@@ -104,7 +107,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 The core (pair, varactors, bank with its switches and bias resistors, tail device and their capacitors) is drawn by `layout/core.py`, which places the kit's PCells, each rendered alone by KLayout, and draws the wiring with gdstk into `build/gds/core.gds` (`make layout`). The coils stay lumped models outside it and connect at tank_p, tank_n and tail_source.
 
-The pmos pair sits at the top in one vdd well. Each of its devices is drawn as two halves of ten fingers, placed a b b a about the differential axis with a shorted dummy at each end. One device's gates are strapped above the row and the other's below it, so each tank net meets one device's drains and the other's gates on its own side of the row. The nmos pair below follows the same pattern (halves of four fingers), between two columns of substrate ties. The tail device lies under the pair's common source and reaches it through four Metal3 straps of 1.2 um, and its gate, source and common-source capacitors lie below it. The seven bank units are stacked along the axis in the order of bits 2, 1, 2, 0, 2, 1, 2, each with its tank_p capacitor on the left, its tank_n capacitor on the right and the switch between them, and the fixed capacitor is split into two halves whose plates are crossed. The varactors and their coupling capacitors sit on either side, mirrored, and the nmos pair's coupling capacitors above them. The tank nets run on two TopMetal1 buses, 3 um wide, either side of the bank. The side columns below the varactors' capacitors are empty, and the level above can place the bias block's filter capacitors there.
+The pmos pair sits at the top in one vdd well. Each of its devices is drawn as two halves of ten fingers, placed a b b a about the differential axis with a shorted dummy at each end. One device's gates are strapped above the row and the other's below it, so each tank net meets one device's drains and the other's gates on its own side of the row. The nmos pair below follows the same pattern (halves of four fingers), between two columns of substrate ties. The tail device lies under the pair's common source and reaches it through four Metal3 straps of 1.2 um, and its gate, source and common-source capacitors lie below it. The seven bank units are stacked along the axis in the order of bits 2, 1, 2, 0, 2, 1, 2, each with its tank_p capacitor on the left, its tank_n capacitor on the right and the switch between them, and the fixed capacitor is split into two halves whose plates are crossed. The varactors and their coupling capacitors sit on either side, mirrored, and the nmos pair's coupling capacitors above them. Each varactor's gate resistor rises on Metal3 at the outer edge to a Metal4 line above the vdd rail, which joins the two sides at the port vvar. The tank nets run on two TopMetal1 buses, 3 um wide, either side of the bank. The side columns below the varactors' capacitors are empty, and the level above can place the bias block's filter capacitors there.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -133,7 +136,9 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 | `python3 -m hyalo.rules build/gds/core.gds core` | counts the layout's violations of LU.b (every part of N+ outside a well within 20 um of a substrate tie) and of the wide-line spacing rules, with the worst case of each |
 | `make logic-bench` | builds and runs the logic's self-checking Verilator bench, which prints failures and checks |
 | `make flow` | takes the logic through the stock OpenROAD flow in `build/flow` and prints its violations and worst slacks |
-| `make crossings` | the shortest benches at the crossings of the ranges, outside CI |
+| `make crossings` | the shortest benches, the model and the pushing bench at the crossings of the ranges, outside CI |
+| `make powerup-calibrate` | one calibration of the whole IP from a cold supply at the slow corner, en 2 us after vdd (`tools/outside.toml`), outside CI |
+| `make pushing-sine PUSHING_CORNER=tt PUSHING_BAND=3 PUSHING_TUNE=0.46` | the pushing bench's step against a 1 MHz sine of 20 mV on vdd at one band and vtune (`tools/outside.toml`), outside CI |
 | `make record` | the calibration record through the model over the supply range at each process corner and five mismatch seeds (`tools/record.toml`, about 25 minutes on 8 cores), outside CI; writes `doc/calibration_record.rst` and its plot, misses too |
 | `python3 tools/datasheet_plots.py build/signoff/hyalo doc/plots` | the datasheet's tuning, phase-noise and calibration plots from a sign-off run of `signoff/hyalo.toml` |
 | `python3 tools/datasheet_tables.py doc/results.rst signoff/hyalo.toml:build/signoff/hyalo signoff/core.toml:build/signoff/core` | the datasheet's results table from the same runs |
