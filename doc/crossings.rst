@@ -1,15 +1,20 @@
 Crossings of the ranges
 =======================
 
-Each block's shortest bench, the settle bench and the model bench were run once outside
-CI (``make crossings``, which uses ``tools/crossings.toml``) at four crossings of the
-specification's ranges that the three sign-off corners leave out. The op, startup,
-tailnoise, loopgain, tank, settle and model benches ran on the extracted core
-(``build/extracted/core_merged.spice``) with the other blocks as schematics, and the
-phase noise comes from the model bench on that netlist. The lostab, holdsettle and
-blocks benches hold no part of the core, so their figures below are from the earlier run
-of the same schematics. Every figure meets the limit of its row in the sign-off
-configuration. The calibrate bench was not run at these crossings.
+Each block's shortest bench, the settle bench, the model bench and the pushing bench were
+run once outside CI (``make crossings``, which uses ``tools/crossings.toml``) at four
+crossings of the specification's ranges that the three sign-off corners leave out, on the
+tree of the supply change (varactor gates on vvar). The op, startup, tailnoise, loopgain,
+tank, settle, model and pushing benches ran on the extracted core
+(``build/extracted/core_merged.spice``) with the other blocks as schematics. The startup,
+tank, settle, model and pushing benches were run again after the bypass of vvar grew from
+4 um to 32 um, and the op bench after it gained its vvar figure. The loopgain and tailnoise
+benches (an .ac and a .noise at the operating point, where the bypass carries no current)
+are from the first run. The lostab, holdsettle and blocks benches hold no part of the core
+or of the bias. Every figure below meets the limit of its row in the sign-off
+configuration. The model bench stopped at ff, 1.26 V, 85 C with slow passives, so that
+crossing has no phase-noise figure (see below). The calibrate bench was not run at these
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -45,10 +50,10 @@ configuration. The calibrate bench was not run at these crossings.
      - 108
      - 116
    * - largest drift within a tank window (MHz)
-     - 0.14
+     - 0.15
+     - 0.23
+     - 0.10
      - 0.21
-     - 0.09
-     - 0.22
    * - loop gain, least over the bands
      - 3.00
      - 3.44
@@ -76,14 +81,24 @@ configuration. The calibrate bench was not run at these crossings.
      - 7
    * - frequency error when the first window opens (MHz)
      - 0.13
-     - 0.10
+     - 0.09
      - 0.18
-     - 0.15
+     - 0.14
    * - phase noise at 1 MHz, model (dBc/Hz)
-     - -114.1
-     - -113.6
-     - -114.3
-     - -113.5
+     - -114.7
+     - -114.0
+     - -114.6
+     - stopped
+   * - pushing by vdd at 1 MHz, largest (MHz/V)
+     - 24.8
+     - 19.0
+     - 16.9
+     - 26.8
+   * - vvar below vdd in run mode (mV)
+     - 1.7
+     - 0.4
+     - 0.2
+     - 2.7
    * - divider ratio
      - 4.000
      - 4.000
@@ -98,6 +113,49 @@ limits at the two crossings of transistors against passives: the lowest frequenc
 capacitors are smallest, and the highest is 2306 MHz (at least 2280 MHz) at fast
 transistors with slow passives, where they are largest. The first run on the extracted
 core gave 1990.5 MHz at the first of these, and the fixed capacitor was enlarged
-(``doc/notes.rst``). The phase noise is within 1.5 to 2.3 dB of -112 dBc/Hz at every
-crossing, and the tail's own noise through the pushing is the largest term at each of
-them.
+(``doc/notes.rst``). The phase noise is within 2.0 to 2.7 dB of -112 dBc/Hz at the three crossings that gave
+it, and the tail's own noise through the pushing is the largest term at each of them. The
+pushing by vdd is largest where the fast transistors leave most of the common-mode path
+uncancelled (26.8 MHz/V in band 1 at 2140 MHz with slow passives).
+
+At ff, 1.26 V, 85 C with slow passives the model bench stopped in its characterisation: a
+driven run of the core without its coil (1033 mV, vtune 0.6 V, 2.14 GHz, fundamental
+alone) moved 2.41 fF between its two windows, against the bench's own bound of 2.0 fF. The
+same run on the design before the supply change, with the same header, moved 2.31 fF, so
+the driven run's settling at the largest swing sets it, not vvar. The case stays open in
+``signoff/pending``.
+
+Power-up and calibration
+------------------------
+
+One calibration of the whole IP from a cold supply was run at the slow corner
+(``make powerup-calibrate``, ``bench/calibrate_powerup.sp``): vdd and iref rise over 100 ns
+and en rises at 2.1 us, 2 us after vdd has settled, so every bias filter has only the time
+that the ports allow. The trials counted 159 (band 4), 166 (band 2) and 162 (band 3), the
+same counts as the calibrate bench from a settled bias at that corner, and band 2 was
+chosen, with 94.7 MHz of spare below 2.14 GHz and 69.1 MHz above it. done rose 1.372 us
+after en.
+
+Pushing from a step against a sine
+----------------------------------
+
+The pushing bench's step was checked against a sine of 20 mV at 1 MHz on vdd at two
+points (``make pushing-sine``). The sine's response is fitted over two periods, from
+0.5 us after it starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - step: in phase, in quadrature, magnitude (MHz/V)
+     - sine: in phase, in quadrature, magnitude (MHz/V)
+   * - tt, band 3, vtune 0.46 V (2111.7 MHz)
+     - -7.8, -12.2, 14.5
+     - -6.7, -11.5, 13.3
+   * - fast, band 4, vtune 0.56 V (2138 MHz)
+     - -29.1, -8.7, 30.4
+     - -26.3, -7.0, 27.2
+
+The step reads 9 to 12 % above the sine. Part of the difference is the filters' slow ramp
+after the step, which the step leaves out and which adds about 1 MHz/V in quadrature of
+the other sign. The tt point ran with the 4 um bypass, which is off in run mode.

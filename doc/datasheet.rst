@@ -101,7 +101,7 @@ simulations that it runs at the same corner. Rows of the logic, its flow and its
 test have no analog corner and are listed under tt; the flow's slacks are those of the
 slow library (setup) and the fast library (hold), with a 5 % derate.
 
-The figures come from ``.ci/run`` on a clean clone of commit ec60bbd (exit 0 in 45 min,
+The figures come from ``.ci/run`` on a clean clone of commit ea22097 (exit 0 in 43 min,
 SIGNOFF PASS on ``signoff/hyalo.toml`` and on ``signoff/core.toml``), and the table is
 generated from those runs by ``tools/datasheet_tables.py``. The last three rows are those
 of ``signoff/core.toml``, which also holds the core's DRC and LVS. Its loop_gain row
@@ -112,7 +112,7 @@ checks.
 .. include:: results.rst
 
 Every row is met. The stretch row phase_noise_stretch (-118 dBc/Hz) is missed at every
-corner, by 4.3 dB at worst (-113.7 dBc/Hz at slow). It gates nothing. The tail device's own
+corner, by 3.9 dB at worst (-114.1 dBc/Hz at slow). It gates nothing. The tail device's own
 noise through the frequency's pushing by the tail current is the largest term at every
 corner (-115.4 dBc/Hz at slow), and ``doc/notes.rst`` records the changes that were tried.
 
@@ -123,7 +123,7 @@ Tuning
 
 Frequency against vtune in each band at the three corners, from the model bench's
 settled transients of the transistors (markers) and from the model (dashed). The grey
-band is the receive band. Run: the CI run of ec60bbd, model bench at
+band is the receive band. Run: the CI run of ea22097, model bench at
 each corner. The model's frequency at 0.6 V is within 0.10 % of the transistors in every
 band at every corner, and within 0.03 % at 0.2 V and at 1.0 V in band 3 at tt.
 
@@ -136,9 +136,10 @@ Phase noise against offset at each corner, in the worst band that the search can
 there, with its terms (model, an estimate from .noise). The tank term is Leeson's, with
 the noise factor built from the pair's thermal noise at the operating point and the
 tail's noise at twice the carrier. Each other term is the FM of one node: its .noise
-density at the offset times the frequency's sensitivity to it. ngspice has no periodic
-noise analysis, so of the noise that the switching pair folds onto the carrier only the
-tail's near twice the carrier is modelled. Run: the CI run of ec60bbd, model bench.
+density at the offset times the frequency's sensitivity to it, and the supply's term is
+10 nV/rtHz of white noise on vdd through the pushing at the same point. ngspice has no
+periodic noise analysis, so of the noise that the switching pair folds onto the carrier
+only the tail's near twice the carrier is modelled. Run: the CI run of ea22097, model bench.
 The flicker noise of the tail device, the pair's gate bias and the tail gate makes their
 terms rise faster than 1/fm^2 below 1 MHz, and at 100 kHz they lie within 3 dB of each
 other (tt). The red marker is the specification's limit at 1 MHz.
@@ -160,9 +161,9 @@ other (tt). The red marker is the specification's limit at 1 MHz.
      - -115.4
      - -117.5
    * - varactor gates
-     - -120.2
-     - -120.9
-     - -119.5
+     - -122.9
+     - -123.6
+     - -121.9
    * - pair's gate bias
      - -126.0
      - -125.2
@@ -171,10 +172,64 @@ other (tt). The red marker is the specification's limit at 1 MHz.
      - -129.4
      - -131.7
      - -127.8
+   * - supply, 10 nV/rtHz on vdd
+     - -140.1 (14.0 MHz/V)
+     - -137.8 (18.3 MHz/V)
+     - -133.4 (30.3 MHz/V)
    * - total
-     - -113.8
-     - -113.7
-     - -114.4
+     - -114.3
+     - -114.1
+     - -115.0
+
+Supply
+------
+
+The varactor gates are biased from vvar, which the bias holds at vdd through 2 Mohm and
+filters with 25 pF, and which a pmos ties to vdd while done is low. At DC vvar is vdd, so
+the tuning curve and the calibration follow vdd as before. Above the filter's corner (about
+2 kHz) the varactors' coupling capacitors to the tank, whose common mode follows vdd, put a
+quarter of vdd's variation on vvar, and that share cancels most of the pushing through the
+tank's common mode. The phase noise is given for 10 nV/rtHz of white noise on vdd, and the
+model adds it through the pushing at its phase-noise point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Supply figure (pushing bench, transistors)
+     - tt, band 3
+     - slow, band 2
+     - fast, band 4
+   * - pushing by vdd at 1 MHz, at 2110, 2140 and 2170 MHz (MHz/V)
+     - 14.5, 13.9, 10.4
+     - 17.9, 18.2, 26.8
+     - 26.3, 30.4, 27.5
+   * - vvar's share of vdd at 1 MHz
+     - 0.249 to 0.254
+     - 0.252 to 0.256
+     - 0.244 to 0.251
+   * - vvar's share of vtune at 100 kHz
+     - 0.046 to 0.063
+     - 0.039 to 0.050
+     - 0.057 to 0.083
+   * - supply term at 1 MHz for 10 nV/rtHz (model, dBc/Hz)
+     - -140.1
+     - -137.8
+     - -133.4
+
+The pushing is the magnitude of the response at 1 MHz, from a 40 mV step of vdd in run
+mode: the change between settled frequencies before and after the step in phase, and in
+quadrature the phase that the oscillator loses while the varactor gates settle through
+2.5 kohm. A 1 MHz sine of 20 mV on vdd gave 13.3 and 27.2 MHz/V at two of these points,
+9 to 12 % below the step (``doc/crossings.rst``). Run: the CI run named under Results,
+pushing and model benches.
+
+vtune reaches vvar through the varactors, so above the filter's corner the tuning gain is
+lower than at DC by vvar's share of vtune, 4 to 8 %, and the last part of each vtune step
+settles over about 75 us as vvar returns to vdd through 2 Mohm with about 37 pF. A PLL whose bandwidth lies well above the
+corner tracks it as a slow disturbance. In run mode the varactor gates' leakage holds vvar
+a few millivolts below vdd (row vvar_dc), worst at fast, which moves the frequency by at
+most about 1.5 MHz after done.
 
 Calibration
 -----------
@@ -184,7 +239,9 @@ Calibration
 One calibration from enable at tt, with vtune starting at 1.0 V (transistors with the
 logic, the calibrate bench). Band 4 counts 162, below the target, band 2 counts 169 and
 band 3 counts 166, so band 3 is chosen. After done the bench steps vtune to 0.2 V and back to 1.0 V to
-read the chosen band's spare. Run: the CI run of ec60bbd, calibrate bench at tt.
+read the chosen band's spare, within 100 ns of each step, so the spares carry vvar's share
+of the step (the tuning gain's step, under Supply) and read a few MHz short of the settled
+values. Run: the CI run of ea22097, calibrate bench at tt.
 
 .. list-table::
    :header-rows: 1
@@ -197,19 +254,19 @@ read the chosen band's spare. Run: the CI run of ec60bbd, calibrate bench at tt.
    * - trials: band and count
      - 4: 162, 2: 169, 3: 166
      - 4: 159, 2: 166, 3: 162
-     - 4: 165, 6: 159, 5: 163
+     - 4: 165, 6: 159, 5: 162
    * - chosen band
      - 3
      - 2
      - 4
    * - frequency at vcal
-     - 2153.2 MHz
-     - 2160.3 MHz
-     - 2150.4 MHz
+     - 2153.1 MHz
+     - 2160.2 MHz
+     - 2150.3 MHz
    * - spare below and above 2.14 GHz
-     - 108.4, 76.3 MHz
-     - 99.8, 69.6 MHz
-     - 105.0, 89.0 MHz
+     - 102.1, 75.3 MHz
+     - 94.7, 69.1 MHz
+     - 98.3, 87.0 MHz
    * - enable to done
      - 1.385 us
      - 1.385 us
@@ -217,10 +274,12 @@ read the chosen band's spare. Run: the CI run of ec60bbd, calibrate bench at tt.
    * - model's search on its own bands: band, spares
      - 3: 109.5, 77.7 MHz
      - 2: 102.2, 68.1 MHz
-     - 4: 104.3, 91.1 MHz
+     - 4: 104.4, 91.1 MHz
 
-The model's search chooses the same band as the transistors at each corner, and its
-spares lie within 2.4 MHz of theirs.
+The model's search chooses the same band as the transistors at each corner. Its spares
+come from settled frequencies. Below the carrier they lie 6.1 to 7.5 MHz above the
+transistors', which are read soon after the step to 0.2 V, and above it they lie within
+4.1 MHz of them.
 
 Calibration record
 ------------------
@@ -231,7 +290,9 @@ The model's search over the supply range at each process corner, and over the ki
 mismatch at five fixed seeds at tt and 1.2 V (``make record``). Each point runs the
 model's block simulations at its corner, solves every band at vtune 0.2, 0.6 and 1.0 V,
 and runs the logic's search on the bands' frequencies at vcal, counting each as
-f / 13 MHz rounded down. Run: ``make record`` on the tree of commit ec60bbd (model). Every
+f / 13 MHz rounded down. Run: ``make record`` on the tree of commit ec60bbd (model), before
+the varactor gates moved from vdd to vvar, which is vdd at DC, so the record's supply
+points are unchanged by it in principle; the record was not run again. Every
 point is met. The least spare is 67.9 MHz above the carrier (slow process at 1.20 V) and
 80.3 MHz below it (fast process at 1.14 V). The frequency at vtune 1.0 V barely moves with
 the supply, since the varactor gates sit at vdd, while the frequency at 0.2 V falls by
@@ -265,22 +326,22 @@ are all taken by the driven runs, and the bank unit's on less off capacitance by
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Model figure (model bench, CI run of ec60bbd)
+   * - Model figure (model bench, CI run of ea22097)
      - tt
      - slow
      - fast
    * - frequency error at 0.6 V, worst band (row model_agreement)
-     - 0.044 % (band 0)
-     - 0.085 % (band 0)
-     - 0.096 % (band 0)
+     - 0.045 % (band 0)
+     - 0.084 % (band 0)
+     - 0.095 % (band 0)
    * - swing error at 0.6 V, worst band
      - 0.43 %
      - 0.21 %
      - 0.69 %
    * - band 3 at 0.6 V: model, transistors
-     - 2153.4, 2153.7 MHz
+     - 2153.3, 2153.7 MHz
      - 2109.2, 2109.8 MHz
-     - 2194.8, 2193.9 MHz
+     - 2194.8, 2193.8 MHz
    * - swing in band 3 at 0.6 V (fundamental peak, differential): model, transistors
      - 0.890, 0.893 V
      - 0.878, 0.880 V
@@ -328,10 +389,10 @@ buses either side of the bank. The coils stay lumped models outside the core.
      - Value
      - Source
    * - area (bounding box)
-     - 44,668 um2
-     - the CI run of ec60bbd, ``signoff/core.toml``, figure core.area_um2
+     - 44,911 um2
+     - the CI run of ea22097, ``signoff/core.toml``, figure core.area_um2
    * - wiring capacitance, all nets
-     - 768 fF
+     - 782 fF
      - the same run, figure core.wiring_fF (Magic, capacitance only)
    * - DRC, LVS
      - zero DRC errors, LVS match

@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from hyalo.decks import Corner, figures, simulate
 from hyalo.measure import MeasurementError, print_figure, print_worst
-from hyalo.model import MAX_DRIFT_MHZ, crossing_tune, run_point, run_table
+from hyalo.model import MAX_DRIFT_MHZ, children_cpu, crossing_tune, run_point, run_table
 from hyalo.search import VCAL, choosable
 from hyalo.supply import step_run, transfer_deck
 
@@ -30,6 +30,7 @@ def workers(jobs):
 
 def main():
     corner = Corner()
+    cpu_start = children_cpu()
     table = run_table(corner, VCAL)
     drift = max(abs(value[1]) for value in table.values())
     if not drift <= MAX_DRIFT_MHZ:
@@ -75,6 +76,7 @@ def main():
         print_figure(f"vvar_per_vtune_band{band}_{target:.0f}", found["vvar_per_vtune"])
     print_figure("drift_mhz", max(abs(found["drift"]) for found in steps.values()))
     print_worst("supply_pushing_mhz_per_v", pushing, "max", "largest pushing at")
+    print_figure("cpu_minutes", (children_cpu() - cpu_start) / 60)
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ HYALO is a self-calibrating LC VCO for the WCDMA receive LO (2.11 to 2.17 GHz) o
 
 The bias network has two modes, set by done. In calibrate mode (done low, which includes the time while en is low) a switch bypasses the series resistor of each bias filter, so the tail gate, the pair's gate bias and the varactor gates' bias (vvar) settle within tens of nanoseconds of enable, of a band switch and of vtune's step to vcal. In run mode (done high) the switches open, and the tail gate, the pair's gate bias and vvar are filtered at about 4 kHz, 32 kHz and 2 kHz, far below the 1 MHz offset. No filter resistor carries DC current, so the frequency is the same in both modes. The enable clamps the pair's gates, not the tail's, so the tail gate keeps its bias and its filter while en is low.
 
-vvar is vdd at DC, which keeps the varactors out of inversion at the top of vtune. Above its filter's corner it carries about a quarter of vdd's variation, set by the varactors' coupling capacitors to the tank, whose common mode follows vdd, against the filter's 25 pF. That share cancels most of the frequency's pushing through the tank's common mode (about +30 to +100 MHz/V on its own), so the pushing by vdd at 1 MHz stays within the project's row supply_pushing (at most 60 MHz/V) at every corner, in every band that the search can choose. The phase noise is given for 10 nV/rtHz of white noise on vdd. The same capacitors carry 3 to 10 % of a step of vtune onto vvar, which then returns over about 75 us, so above a few kHz the tuning gain is that much lower than at DC (small-signal, every corner, vtune 0.3 to 0.9 V). A PLL whose bandwidth lies well above the filter's corner tracks this as a slow disturbance.
+vvar is vdd at DC, which keeps the varactors out of inversion at the top of vtune. Above its filter's corner it carries about a quarter of vdd's variation, set by the varactors' coupling capacitors to the tank, whose common mode follows vdd, against the filter's 25 pF. That share cancels most of the frequency's pushing through the tank's common mode (+30 to +104 MHz/V with vvar held still, in runs outside sign-off that `doc/notes.rst` records), so the pushing by vdd at 1 MHz stays within the project's row supply_pushing (at most 60 MHz/V) at every corner, in every band that the search can choose. The phase noise is given for 10 nV/rtHz of white noise on vdd. The same capacitors carry 4 to 8 % of a step of vtune onto vvar (the pushing bench's .ac at 100 kHz, every corner, at the vtunes of 2110 to 2170 MHz), which then returns to vdd through 2 Mohm with about 37 pF (about 75 us), so above a few kHz the tuning gain is that much lower than at DC. A PLL whose bandwidth lies well above the filter's corner tracks this as a slow disturbance.
 
 ## Ports
 
@@ -46,17 +46,17 @@ Frequency rises with vtune. One count of the target word is 13 MHz. The chosen b
 
 ## Results
 
-All figures come from `.ci/run` on a clean clone of ec60bbd (exit 0, SIGNOFF PASS on `signoff/core.toml` and on `signoff/hyalo.toml`). The datasheet (`doc/datasheet.rst`) gives every row at each corner, with its plots. In `signoff/hyalo.toml` the core is its extracted layout (Magic's capacitance extraction of `layout/core.py`'s drawing, with each device's fingers joined) and every other block is its schematic; `signoff` labels such rows "met on the schematic" because of those other blocks. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, res and cap wcs) and fast (ff, 1.26 V, 85 C, res and cap bcs), with three fixed-seed mismatch samples where the row asks for them. Each row names the bench that made it.
+All figures come from `.ci/run` on a clean clone of ea22097 (exit 0, SIGNOFF PASS on `signoff/core.toml` and on `signoff/hyalo.toml`). The datasheet (`doc/datasheet.rst`) gives every row at each corner, with its plots. In `signoff/hyalo.toml` the core is its extracted layout (Magic's capacitance extraction of `layout/core.py`'s drawing, with each device's fingers joined) and every other block is its schematic; `signoff` labels such rows "met on the schematic" because of those other blocks. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, res and cap wcs) and fast (ff, 1.26 V, 85 C, res and cap bcs), with three fixed-seed mismatch samples where the row asks for them. Each row names the bench that made it.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
 | function_typ, function, function_mismatch | calibrates and drives the LO | 1 at every corner and seed | all | calibrate | extracted core, other blocks schematic, with the logic |
-| cal_spare_low | at least 15 MHz | 99.8 MHz | slow | calibrate | extracted core, other blocks schematic, with the logic |
-| cal_spare_high | at least 15 MHz | 69.6 MHz | slow | calibrate | extracted core, other blocks schematic, with the logic |
+| cal_spare_low | at least 15 MHz | 94.7 MHz | slow | calibrate | extracted core, other blocks schematic, with the logic |
+| cal_spare_high | at least 15 MHz | 69.1 MHz | slow | calibrate | extracted core, other blocks schematic, with the logic |
 | cal_time | at most 1.5 us | 1.385 us | slow | calibrate | extracted core, other blocks schematic, with the logic |
 | power | at most 6 mW (typical) | 4.10 mW | tt | calibrate | extracted core, other blocks schematic, with the logic |
 | cover_low | at most 2000 MHz | 1933.7 MHz | fast | tank | extracted core, other blocks schematic |
-| cover_high | at least 2280 MHz | 2332.9 MHz | slow | tank | extracted core, other blocks schematic |
+| cover_high | at least 2280 MHz | 2332.8 MHz | slow | tank | extracted core, other blocks schematic |
 | band_overlap | at least 0 MHz | 91.1 MHz | slow | tank | extracted core, other blocks schematic |
 | swing | at least 0.5 V | 0.828 V | slow | tank | extracted core, other blocks schematic |
 | tail_saturation | at least 0 mV | 85.4 mV | slow | tank | extracted core, other blocks schematic |
@@ -65,30 +65,32 @@ All figures come from `.ci/run` on a clean clone of ec60bbd (exit 0, SIGNOFF PAS
 | tail_noise | at least 5 dB | 10.1 dB | fast | tailnoise | extracted core, bias schematic |
 | startup | at most 100 ns | 25.7 ns | slow, -20 C | startup | extracted core, other blocks schematic |
 | lo_stability | at least 45 deg | 77.7 deg | slow | lostab | schematic (no core) |
-| phase_noise | at most -112 dBc/Hz | -113.7 dBc/Hz | slow | model | model, an estimate from .noise on the extracted core |
-| phase_noise_stretch (stretch) | at most -118 dBc/Hz | -113.7 dBc/Hz, missed | slow | model | model, an estimate from .noise on the extracted core |
+| phase_noise | at most -112 dBc/Hz | -114.1 dBc/Hz | slow | model | model, an estimate from .noise on the extracted core |
+| phase_noise_stretch (stretch) | at most -118 dBc/Hz | -114.1 dBc/Hz, missed | slow | model | model, an estimate from .noise on the extracted core |
 | logic_reset | at most 0 | 0 | | reset | RTL in Icarus |
 | own_lu_b, own_wide_space (`signoff/core.toml`) | 0 | 0, 0 | | rules | drawn layout |
-| model_agreement | at most 0.5 % | 0.096 % | fast | model | model against the extracted core, other blocks schematic |
+| model_agreement | at most 0.5 % | 0.095 % | fast | model | model against the extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 failed checks | | logic | RTL in Verilator |
 | logic_checks | at least 16 | 138 checks | | logic | RTL in Verilator |
 | flow_violations | at most 0 | 0 | | flow | logic, routed by the kit's stock OpenROAD flow |
 | flow_setup | at least 0 ns | 0.071 ns | slow library, 5 % derate | flow | logic, routed |
 | flow_hold | at least 0 ns | 0.067 ns | fast library, 5 % derate | flow | logic, routed |
 
-The phase noise at 1 MHz is -113.8 dBc/Hz at tt, -113.7 dBc/Hz at slow and -114.4 dBc/Hz at fast, in the worst band that the search can choose at each corner. At slow (band 2, vtune 0.51 V) its terms are the tank and pair (Leeson, Q 8.6, noise factor 2.3) -126.3, the tail device's own noise through the pushing (40.8 pA/rtHz at 1 MHz, 58.7 MHz/mA) -115.4, the varactor gates -120.9, the pair's gates -125.2 and the tail gate -131.7 dBc/Hz. The tail device's term is the largest at every corner, and it keeps the stretch row out of reach (`doc/notes.rst` records the changes that were tried).
+The phase noise at 1 MHz is -114.3 dBc/Hz at tt, -114.1 dBc/Hz at slow and -115.0 dBc/Hz at fast, in the worst band that the search can choose at each corner, with 10 nV/rtHz of white noise on vdd. At slow (band 2, vtune 0.51 V) its terms are the tank and pair (Leeson, Q 8.6, noise factor 2.3) -126.3, the tail device's own noise through the pushing (40.8 pA/rtHz at 1 MHz, 58.8 MHz/mA) -115.4, the varactor gates -123.6, the pair's gates -125.2, the tail gate -131.7 and the supply (18.3 MHz/V) -137.8 dBc/Hz. The tail device's term is the largest at every corner, and it keeps the stretch row out of reach (`doc/notes.rst` records the changes that were tried).
 
-The calibration chose band 3 at tt and in each mismatch sample, band 2 at slow and band 4 at fast. Each trial's count lay within one count of the band's settled frequency at vcal divided by 13 MHz, as the model bench tabulates it in the same run: at tt (bands 4, 2, 3) 162, 169, 166 against 162.2, 169.4, 165.7; at slow (bands 4, 2, 3) 159, 166, 162 against 158.6, 166.2, 162.3; at fast (bands 4, 6, 5) 165, 159, 163 against 165.4, 159.3, 162.3. The project's own rows in `signoff/hyalo.toml` (operating-point margins, the lone device copies, a monotonic and settled varactor curve, the buffer tail's margin, settled tank windows, vtune settling, the frequency at the first count window (at most 0.17 MHz from its settled value), the bias's power-up (1.11 us at slow), the run-mode noise at 1 MHz on the tail gate (0.71 nV/rtHz worst, at fast, against 1.0) and on vgn (5.2 nV/rtHz at fast, against 7.0), the divider's ratio, the LO drive and the coil models' q) are all met.
+The pushing bench gives the frequency's pushing by vdd at 1 MHz (row supply_pushing, at most 60 MHz/V) in every band that the search can choose, at the vtunes of 2110, 2140 and 2170 MHz: at most 14.5 MHz/V at tt, 26.8 at slow and 30.4 at fast. A 1 MHz sine on vdd gave 9 to 12 % less than the bench's step at two of these points (`doc/crossings.rst`).
+
+The calibration chose band 3 at tt and in each mismatch sample, band 2 at slow and band 4 at fast. Each trial's count lay within one count of the band's settled frequency at vcal divided by 13 MHz, as the model bench tabulates it in the same run: at tt (bands 4, 2, 3) 162, 169, 166 against 162.2, 169.4, 165.7; at slow (bands 4, 2, 3) 159, 166, 162 against 158.6, 166.2, 162.3; at fast (bands 4, 6, 5) 165, 159, 162 against 165.4, 159.3, 162.3. The spares are read within 100 ns of the bench's steps of vtune, so they carry vvar's share of each step and read a few MHz short of their settled values. A calibration from a cold supply with en 2 us after vdd, at the slow corner, counted the same trials and chose the same band (`make powerup-calibrate`, `doc/crossings.rst`). The project's own rows in `signoff/hyalo.toml` (operating-point margins, the lone device copies, vvar's drop below vdd in run mode (2.2 mV worst, at fast, against 10), a monotonic and settled varactor curve, the buffer tail's margin, settled tank windows, vtune settling, the frequency at the first count window (at most 0.17 MHz from its settled value), the bias's power-up with vvar (1.11 us at slow), the supply pushing and its settled windows, the run-mode noise at 1 MHz on the tail gate (0.71 nV/rtHz worst, at fast, against 1.0), on vgn (5.2 nV/rtHz at fast, against 7.0) and on vvar (2.2 nV/rtHz at fast, against 3.0), the divider's ratio, the LO drive and the coil models' q) are all met.
 
 The logic's own bench (`tests/logic/band_select_bench.sv`, built by Verilator) drives the RTL with ref_clk and with a div_clk at f(band)/4, where f is typed in from the model's prediction at vtune 0.6 V (`make record`, its points at the three sign-off corners) and follows the band that the logic drives. It runs 33 searches: target 165 at each corner, targets one below, at and one above the exact count of five bands, targets beyond every band, and en falling mid-search at three points. In each it checks the chosen band against the search's rule, done at the 36th ref_clk edge after en, hold and div_en high from the 3rd to the 35th edge, and the band held after done, 138 checks in all.
 
-Each block's shortest bench, the settle bench and the model bench were also run at four crossings of the ranges outside CI (`make crossings`), the core's benches on its extracted layout, with the results in `doc/crossings.rst`.
+Each block's shortest bench, the settle bench, the model bench and the pushing bench were also run at four crossings of the ranges outside CI (`make crossings`), the core's benches on its extracted layout, with the results in `doc/crossings.rst`. The model bench stopped at one of them (ff, 1.26 V, 85 C with slow passives) in a driven run that does not settle within its windows, as it also does on the design before the supply change, and the case is open in `signoff/pending`.
 
 `flow/run.sh` takes the logic through the kit's stock OpenROAD flow (`flow/config.mk`, with the slow and fast libraries as its corners) against `flow/constraint.sdc`: div_clk at 1.6 ns (625 MHz, f/4 at the top of the fast corner's range), ref_clk at 26 MHz, and each crossing between them bounded by a maximum delay whose reason the file gives. The routed block is timed by OpenSTA at each library corner on its own with a 5 % derate. The worst setup path is the count's 8-bit increment in the div_clk domain at the slow library.
 
-The model (`hyalo/frequency.py`, in the model bench) predicts each band's frequency and swing at vtune 0.2, 0.6 and 1.0 V by harmonic balance of the tank, from block simulations that the bench runs at its corner: an .ac of the tank coil, an .ac of the bank in place with each bit set alone, and twelve driven transients of the analog top with its coil taken out, at three amplitudes, three vtunes and two frequencies, each driven with the fundamental alone and then with the third harmonic that the tank would hold. At 0.6 V it is 0.044 % (tt), 0.085 % (slow) and 0.096 % (fast) from the settled transistor frequencies in its worst band, and its swing is 0.1 to 0.7 % below theirs. Its search chooses the same band as the transistors at each corner. `make record` runs the model's search over the supply range at each process corner and over five mismatch seeds at tt: every point calibrates, with at least 67.9 MHz of spare on each side (`doc/calibration_record.rst`, run on the tree of ec60bbd).
+The model (`hyalo/frequency.py`, in the model bench) predicts each band's frequency and swing at vtune 0.2, 0.6 and 1.0 V by harmonic balance of the tank, from block simulations that the bench runs at its corner: an .ac of the tank coil, an .ac of the bank in place with each bit set alone, and twelve driven transients of the analog top with its coil taken out, at three amplitudes, three vtunes and two frequencies, each driven with the fundamental alone and then with the third harmonic that the tank would hold. At 0.6 V it is 0.045 % (tt), 0.084 % (slow) and 0.095 % (fast) from the settled transistor frequencies in its worst band, and its swing is 0.1 to 0.7 % below theirs. Its search chooses the same band as the transistors at each corner. `make record` runs the model's search over the supply range at each process corner and over five mismatch seeds at tt: every point calibrates, with at least 67.9 MHz of spare on each side (`doc/calibration_record.rst`, run on the tree of ec60bbd, before the varactor gates moved to vvar, which is vdd at DC; the record was not run again).
 
-`signoff/pending` lists nothing open. The stretch row phase_noise_stretch is printed as missed and gates nothing.
+`signoff/pending` lists one open case, the model bench's stop at one crossing outside CI. The stretch row phase_noise_stretch is printed as missed and gates nothing.
 
 ## Planted faults
 
@@ -111,8 +113,8 @@ The pmos pair sits at the top in one vdd well. Each of its devices is drawn as t
 
 | Figure | Value | Run |
 |---|---|---|
-| area (bounding box) | 44,668 um2 | `signoff run signoff/core.toml` in `.ci/run`, figure core.area_um2 |
-| wiring capacitance, all nets | 768 fF | the same run, figure core.wiring_fF (Magic, capacitance only) |
+| area (bounding box) | 44,911 um2 | `signoff run signoff/core.toml` in `.ci/run`, figure core.area_um2 |
+| wiring capacitance, all nets | 782 fF | the same run, figure core.wiring_fF (Magic, capacitance only) |
 | wiring capacitance on tank_p, tank_n | 107 fF, 109 fF | `signoff extract signoff/core.toml core`, summed from the netlist |
 | MOS instances | 251 in Magic's netlist, 18 after the fingers are joined | the same netlist |
 | DRC, LVS | zero errors, match | `signoff run signoff/core.toml` |
@@ -149,18 +151,19 @@ The project needs these tools on the path: ngspice 45 with the IHP OSDI models, 
 
 ## Run times
 
-Time of each long bench at one corner, from the `.ci/run` of 2ea3bec on 8 cores (the model bench's from that of ec60bbd): the model bench prints its own CPU time, and each other run is one ngspice process on one thread, whose wall time from its run folder is given. The runs shared the 8 cores with more processes than cores for most of the run, so each takes longer than it would alone (the other benches take under three minutes each).
+Time of each long bench at one corner, from the `.ci/run` of 2ea3bec on 8 cores (the model and pushing benches' from later runs, named in the table): the model and pushing benches print their own CPU time, and each other run is one ngspice process on one thread, whose wall time from its run folder is given. The runs shared the 8 cores with more processes than cores for most of the run, so each takes longer than it would alone (the other benches take under three minutes each).
 
 | Bench | Simulates | Time at one corner |
 |---|---|---|
 | calibrate | 1.59 us of the whole circuit with its logic in d_cosim | 17.3 to 17.8 min |
-| model | three 418 ns tables, twelve 80 ns driven runs and two .ac runs of the model, six 120 ns points and a .noise run for each band that the search can choose | 29.7 to 31.1 CPU min (one band at each corner), up to five processes at once |
+| model | three 418 ns tables, twelve 80 ns driven runs and two .ac runs of the model, six 120 ns points, a 250 ns supply step and a .noise run for each band that the search can choose | 28.2 to 29.0 CPU min (one band at each corner), up to five processes at once (`.ci/run` of ea22097) |
+| pushing | a 418 ns table, two 160 ns points, three 250 ns supply steps and three .ac runs for each band that the search can choose | printed as cpu_minutes by the bench; see the closing run below |
 | tank | three transients of 402 ns | 12.9 to 19.0 min |
 | settle | two transients of 410 ns | 9.1 to 12.6 min |
 | varactor | nine points of 107 ns | 11.0 to 11.9 min |
 | flow | the logic through the stock OpenROAD flow and two timing sessions, on 2 cores | about 1.5 min |
 
-The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 45 min 13 s of wall time on 8 cores for ec60bbd (44 min 57 s for 2ea3bec, before the model's frequency runs), against the 30 minutes that CI aims at. It took 23 min 56 s with the schematic core, and 36 min 59 s with the extracted core before the logic, flow and bias-noise benches and their faults were added. The extracted core brings 730 wiring capacitors and its own configuration (`signoff/core.toml`, about 1.5 minutes), and joining each device's fingers keeps its transients near a third of the time that Magic's netlist takes (`doc/notes.rst`).
+The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 43 min 5 s of wall time and 321 CPU minutes of user time on 8 cores for ea22097, which added the pushing bench and the model's supply step, against the 30 minutes that CI aims at. It took 45 min 13 s for ec60bbd (44 min 57 s for 2ea3bec, before the model's frequency runs). It took 23 min 56 s with the schematic core, and 36 min 59 s with the extracted core before the logic, flow and bias-noise benches and their faults were added. The extracted core brings 730 wiring capacitors and its own configuration (`signoff/core.toml`, about 1.5 minutes), and joining each device's fingers keeps its transients near a third of the time that Magic's netlist takes (`doc/notes.rst`).
 
 ## Contents
 
