@@ -157,13 +157,13 @@ Time of each long bench at one corner, from the `.ci/run` of 2ea3bec on 8 cores 
 |---|---|---|
 | calibrate | 1.59 us of the whole circuit with its logic in d_cosim | 17.3 to 17.8 min |
 | model | three 418 ns tables, twelve 80 ns driven runs and two .ac runs of the model, six 120 ns points, a 250 ns supply step and a .noise run for each band that the search can choose | 28.2 to 29.0 CPU min (one band at each corner), up to five processes at once (`.ci/run` of ea22097) |
-| pushing | a 418 ns table, two 160 ns points, three 250 ns supply steps and three .ac runs for each band that the search can choose | printed as cpu_minutes by the bench; see the closing run below |
+| pushing | a 418 ns table, two 160 ns points, three 250 ns supply steps and three .ac runs for each band that the search can choose | 13.3 to 14.2 CPU min (one band at each corner), up to three processes at once (`.ci/run` of feebd78) |
 | tank | three transients of 402 ns | 12.9 to 19.0 min |
 | settle | two transients of 410 ns | 9.1 to 12.6 min |
 | varactor | nine points of 107 ns | 11.0 to 11.9 min |
 | flow | the logic through the stock OpenROAD flow and two timing sessions, on 2 cores | about 1.5 min |
 
-The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 43 min 5 s of wall time and 321 CPU minutes of user time on 8 cores for ea22097, which added the pushing bench and the model's supply step, against the 30 minutes that CI aims at. It took 45 min 13 s for ec60bbd (44 min 57 s for 2ea3bec, before the model's frequency runs). It took 23 min 56 s with the schematic core, and 36 min 59 s with the extracted core before the logic, flow and bias-noise benches and their faults were added. The extracted core brings 730 wiring capacitors and its own configuration (`signoff/core.toml`, about 1.5 minutes), and joining each device's fingers keeps its transients near a third of the time that Magic's netlist takes (`doc/notes.rst`).
+The calibrate deck sets reltol to 1e-3, which took a 150 ns test of the same deck from 76 s to 45 s. `.ci/run` on a clean clone took 43 min 5 s of wall time and 321 CPU minutes of user time on 8 cores for ea22097, which added the pushing bench and the model's supply step, against the 30 minutes that CI aims at. `.ci/run` of feebd78, with the same figures, took 43 min 33 s and 322 CPU minutes. It took 45 min 13 s for ec60bbd (44 min 57 s for 2ea3bec, before the model's frequency runs). It took 23 min 56 s with the schematic core, and 36 min 59 s with the extracted core before the logic, flow and bias-noise benches and their faults were added. The extracted core brings 730 wiring capacitors and its own configuration (`signoff/core.toml`, about 1.5 minutes), and joining each device's fingers keeps its transients near a third of the time that Magic's netlist takes (`doc/notes.rst`).
 
 ## Contents
 
