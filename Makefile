@@ -3,20 +3,48 @@ PYTHON ?= python3
 CONFIG := signoff/hyalo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic layout extracted test reset logic-bench flow crossings record powerup-calibrate pushing-sine clean
+.PHONY: all setup plot-setup tables logic layout extracted test reset logic-bench cosim-smoke flow crossings record \
+	powerup-calibrate pushing-sine clean
 
-# gdstk and KLayout's module in one interpreter: a venv over KLayout's python, made by .ci/run
-LAYOUT_PYTHON ?= build/venv/bin/python
+# the benches that signoff starts as python3 take the venv's interpreter from the path
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
-all: logic
-	signoff sim $(CONFIG) calibrate --corner tt
+# gdstk and KLayout's module in one interpreter: a venv over KLayout's python
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUT_PYTHON ?= $(VENV)/bin/python
+PIP := $(VENV)/bin/python -m pip --disable-pip-version-check
+SETUP := $(VENV)/packages.txt
+PLOT_SETUP := $(VENV)/plot-packages.txt
+
+all: setup logic extracted
+	signoff sim $(CONFIG) calibrate --corner tt --samples 0
+
+setup: $(SETUP)
+
+$(SETUP):
+	$(KLAYOUT_PYTHON) -c "import klayout.db" || { echo "no KLayout python module in $(KLAYOUT_PYTHON)" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PIP) install --quiet --no-cache-dir "numpy>=2" scipy pytest gdstk
+	$(PIP) freeze > $@
+
+# matplotlib for the calibration record's and the datasheet's plots, which CI does not draw
+plot-setup: $(PLOT_SETUP)
+
+$(PLOT_SETUP): $(SETUP)
+	$(PIP) install --quiet --no-cache-dir matplotlib
+	$(PIP) freeze > $@
+
+record: $(PLOT_SETUP)
 
 tables: build/tables/gmid.txt build/tables/delay.txt
 
-build/tables/gmid.txt: tools/gmid_tables.py
+build/tables/gmid.txt: tools/gmid_tables.py | $(SETUP)
 	$(PYTHON) tools/gmid_tables.py build/tables
 
-build/tables/delay.txt: tools/delay_tables.py
+build/tables/delay.txt: tools/delay_tables.py | $(SETUP)
 	$(PYTHON) tools/delay_tables.py build/tables
 
 logic: build/logic/band_select_cosim.so
@@ -32,23 +60,22 @@ build/logic/band_select_cosim.so: rtl/band_select_cosim.sv rtl/band_select.sv
 
 layout: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py layout/kit.py
-	@test -x $(LAYOUT_PYTHON) || { echo "missing $(LAYOUT_PYTHON): see .ci/run" >&2; exit 1; }
+build/gds/core.gds: layout/core.py layout/kit.py | $(SETUP)
 	$(LAYOUT_PYTHON) layout/core.py $@
 
 # Magic's netlist with each device's fingers joined, which the models configuration simulates
 extracted: build/extracted/core_merged.spice
 
-build/extracted/core_merged.spice: build/gds/core.gds circuit/core.sp tools/merge_fingers.py
+build/extracted/core_merged.spice: build/gds/core.gds circuit/core.sp tools/merge_fingers.py | $(SETUP)
 	signoff extract signoff/core.toml core
 	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice $@
 
-doc/plots/core_layout.png: build/gds/core.gds tools/layout_png.py
+doc/plots/core_layout.png: build/gds/core.gds tools/layout_png.py | $(SETUP)
 	mkdir -p doc/plots
 	$(LAYOUT_PYTHON) tools/layout_png.py $< $@ 700
 
 # every configuration runs, and any failure fails the target
-test: logic tables layout extracted
+test: setup logic build/tables/gmid.txt layout extracted
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -71,16 +98,21 @@ logic-bench:
 		> $(LOGIC_DIR)/build.log 2>&1 || { cat $(LOGIC_DIR)/build.log; exit 1; }
 	$(LOGIC_DIR)/band_select_bench
 
+# the logic alone in d_cosim at typical, two searches, run by pytest in its own folder
+COSIM_DIR ?= build/cosim-smoke
+cosim-smoke: logic
+	$(PYTHON) tests/logic/run_cosim_smoke.py $(COSIM_DIR)
+
 # calibration record through the model over the supply range at each process corner and over
 # five mismatch seeds at typical, outside CI; its table and plot go into the datasheet, misses too
 RECORD_DIR ?= build/record
 record: extracted
-	signoff sim tools/record.toml calibration -j 4 --samples 5 --out $(RECORD_DIR); status=$$?; \
+	signoff sim tools/record.toml calibration -j 2 --samples 5 --out $(RECORD_DIR); status=$$?; \
 	$(PYTHON) tools/record_table.py $(RECORD_DIR) doc/calibration_record.rst doc/plots/calibration_record.png || status=1; \
 	exit $$status
 
 # shortest benches at the crossings of the ranges, outside CI
-CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank settle model pushing
+CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank settle model
 crossings: logic layout extracted
 	for bench in $(CROSSING_BENCHES); do signoff sim tools/crossings.toml $$bench || exit 1; done
 
@@ -88,7 +120,7 @@ crossings: logic layout extracted
 powerup-calibrate: logic extracted
 	signoff sim tools/outside.toml calibrate_powerup --corner slow
 
-# the pushing bench's step against a 1 MHz sine on vdd, at the band and vtune given, outside CI
+# the model bench's supply step against a 1 MHz sine on vdd, at the band and vtune given, outside CI
 PUSHING_CORNER ?= tt
 PUSHING_BAND ?= 3
 PUSHING_TUNE ?= 0.46

@@ -1,4 +1,5 @@
 biasnoise: run-mode noise at 1 MHz on the bias nodes that the tank sees
+* sparse, since ngspice runs no .noise under klu
 .options sparse
 
 vdd vdd 0 {vdd}
@@ -29,5 +30,6 @@ echo "vgn_nv = $&vgn_nv"
 noise v(vvar) iref lin 1 1e6 1e6
 let vvar_nv = 1e9 * onoise_spectrum
 echo "vvar_nv = $&vvar_nv"
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

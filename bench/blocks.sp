@@ -1,6 +1,7 @@
 buffer, lo drivers and divide-by-4 driven by a tank stand-in
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param fin=2.14e9
+
+.options klu
 
 * supplies, one for each block
 vsup vdd 0 {vdd}
@@ -79,5 +80,6 @@ echo "buffer_power_mw = $&buffer_power_mw"
 echo "lo_power_mw = $&lo_power_mw"
 echo "div_power_mw = $&div_power_mw"
 echo "div_off_ua = $&div_off_ua"
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -4,6 +4,8 @@ calibrate: the whole IP with its logic from enable, then vtune driven to 0.2 and
 .include $ROOT/bench/lo_load.sp
 .include $ROOT/bench/tank_noise.sp
 
+.options klu
+
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 
@@ -28,7 +30,7 @@ vt7 t7 0 {vdd}
 * 0.6 V reference through 20 ohm
 vcal_src vcal_s 0 0.6
 rcal vcal_s vcal 20
-ccal vcal_s 0 1n
+ccal vcal 0 1n
 
 * pll loop filter at its largest, 100 pF, left at 1.0 V by an earlier lock; the
 * charge pump stands apart while hold is high and drives 0.2 then 1.0 V after done
@@ -49,10 +51,11 @@ xnoise xdut.tank_p xdut.tank_n tank_noise delay=12n
 .option reltol=1e-3
 
 .control
-save v(lo_p) v(done) v(en) v(vtune) v(band0) v(band1) v(band2) i(vdd) v(div_out)
+save v(lo_p) v(done) v(en) v(vtune) v(band0) v(band1) v(band2) i(vdd) v(xlogic.div_clk_cell)
 tran 5p 1.59u 0 5p
 set wr_singlescale
 set wr_vecnames
-wrdata calibrate.txt v(lo_p) v(done) v(en) v(vtune) v(band0) v(band1) v(band2) i(vdd) v(div_out)
+wrdata calibrate.txt v(lo_p) v(done) v(en) v(vtune) v(band0) v(band1) v(band2) i(vdd) v(xlogic.div_clk_cell)
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -1,4 +1,6 @@
 coil quality factors at their working frequencies
+.options klu
+
 xtank p n 0 tank_coil
 xtail a 0 0 tail_coil
 itank p n dc 0 ac 1
@@ -14,5 +16,6 @@ echo "tank_l_h = $&tank_l_val"
 ac lin 1 4.28e9 4.28e9
 let tail_q_val = imag(v(a)) / real(v(a))
 echo "tail_q = $&tail_q_val"
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -1,6 +1,7 @@
 hold switch settling onto 100 pF from 0.2 V and from 1.0 V
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param t_hold=10n
+
+.options klu
 
 vsup vdd 0 {vdd}
 
@@ -43,5 +44,6 @@ let settle_error_mv = 1e3 * worst_error
 let settle_ns = 1e9 * (last_settle - t_rise)
 echo "settle_error_mv = $&settle_error_mv"
 echo "settle_ns = $&settle_ns"
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

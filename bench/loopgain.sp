@@ -4,6 +4,8 @@ loopgain: small-signal loop gain of the core in every band
 .include $ROOT/bench/core_copies.sp
 .param band=0 tune=0.6
 
+.options klu
+
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 ven en_src 0 {vdd}
@@ -32,7 +34,7 @@ xload lo_p lo_n 0 lo_load
 iprobe xdut.tank_n xdut.tank_p dc 0 ac 1
 
 * xmn1 and xmp1 copies
-xnmos_copy xdut.tank_p xdut.xcore.gate_n1 xdut.xcore.common nmos_pair_copy
+xnmos_copy xdut.tank_p xdut.xopen.xcore.gate_n1 xdut.xopen.xcore.common nmos_pair_copy
 xpmos_copy xdut.tank_p xdut.tank_n vdd pmos_pair_copy
 
 .control
@@ -49,7 +51,7 @@ foreach b 0 1 2 3 4 5 6 7
     let gmn = @n.xnmos_copy.xm.nsg13_lv_nmos[gm]
 
     * each pair device carries half the tail current, taken from the degeneration coil
-    let half_tail = (i(l.xdut.xdegen.l1) + @r.xdut.xdegen.rp[i]) / 2
+    let half_tail = (i(l.xdut.xopen.xdegen.l1) + @r.xdut.xopen.xdegen.rp[i]) / 2
     let nmos_error = 100 * abs(@n.xnmos_copy.xm.nsg13_lv_nmos[ids] / half_tail - 1)
     let pmos_error = 100 * abs(abs(@n.xpmos_copy.xm.nsg13_lv_pmos[ids]) / half_tail - 1)
     if nmos_error > nmos_copy_error
@@ -59,13 +61,13 @@ foreach b 0 1 2 3 4 5 6 7
       let pmos_copy_error = pmos_error
     end
     set operating = $curplot
-    ac lin 401 1.6e9 2.8e9
+    ac lin 121 1.6e9 2.8e9
     let vt = v(xdut.tank_p) - v(xdut.tank_n)
     let admittance = 1 / vt
     let susceptance = imag(admittance)
     meas ac f0 when susceptance = 0
     * the nmos gates see the tank through their coupling capacitors
-    let coupling = real(v(xdut.xcore.gate_n2) / v(xdut.tank_p))
+    let coupling = real(v(xdut.xopen.xcore.gate_n2) / v(xdut.tank_p))
     let conductance = real(admittance)
     meas ac coupling_f0 find coupling at = f0
     meas ac g_total find conductance at = f0
@@ -81,5 +83,6 @@ end
 echo "loop_gain = $&worst"
 echo "nmos_copy_error_pct = $&nmos_copy_error"
 echo "pmos_copy_error_pct = $&pmos_copy_error"
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -1,6 +1,7 @@
 bias loop of the lo driver's self-biased inverter, opened by double injection
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuit/lo_driver.sp
+
+.options klu
 
 vsup vdd 0 {vdd}
 
@@ -9,11 +10,11 @@ vtank tank_src 0 {vdd - 0.6}
 rtp tank_src tank_p 150
 rtn tank_src tank_n 150
 
-* main tail mirror reference and its filter
-ibias vdd ref 50u
-xref ref ref 0 0 sg13_lv_nmos w=3.75u l=0.3u
-xrf ref bias 0 rppd w=0.5u l=38u
-xcf bias 0 cap_cmim w=25u l=25u
+* buffer tail mirrored from the bias block's reference diode, as in the analog top;
+* run mode, as after calibration
+iref vdd iref 50u
+vdone done 0 {vdd}
+xbias vdd 0 iref en done tail_gate vgn vvar bias
 
 * enables through standard cells
 ven en_cmd 0 {vdd}
@@ -22,7 +23,7 @@ xen_n en_n en_cmd vdd 0 sg13g2_inv_1
 vdiv_cmd div_cmd 0 0
 xdiv_en div_en div_cmd vdd 0 sg13g2_buf_1
 
-xbuf vdd 0 tank_p tank_n out_p out_n bias en en_n buffer
+xbuf vdd 0 tank_p tank_n out_p out_n iref en en_n buffer
 
 * p branch opened between its feedback resistor and the gate net, n branch closed
 xside_p vdd 0 out_p lo_p gate ret lo_branch
@@ -67,5 +68,6 @@ let phase_margin_deg = 180 + unity_phase
 echo "loop_gain_dc = $&loop_gain_dc"
 echo "unity_gain_hz = $&unity_gain_hz"
 echo "phase_margin_deg = $&phase_margin_deg"
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -2,6 +2,8 @@ powerup: the bias filters from a cold supply with en low, until the tail gate, v
 .include $ROOT/circuit/hyalo.sp
 .include $ROOT/bench/lo_load.sp
 
+.options klu
+
 * supply and reference current rise together over 100 ns
 vdd vdd 0 pwl 0 0 100n {vdd}
 iref vdd iref pwl 0 0 100n 50u
@@ -19,11 +21,11 @@ xdut vdd 0 en iref vtune vcal lo_p lo_n band band band hold div_en div_out done 
 xload lo_p lo_n 0 lo_load
 
 .control
-save v(xdut.tail_gate) v(xdut.xbias.vgn_filtered) v(xdut.vvar)
+save v(xdut.xopen.tail_gate) v(xdut.xopen.xbias.vgn_filtered) v(xdut.xopen.vvar)
 tran 1n 3u 0 1n uic
-let tail_gate = v(xdut.tail_gate)
-let vgn = v(xdut.xbias.vgn_filtered)
-let vvar = v(xdut.vvar)
+let tail_gate = v(xdut.xopen.tail_gate)
+let vgn = v(xdut.xopen.xbias.vgn_filtered)
+let vvar = v(xdut.xopen.vvar)
 meas tran tail_gate_final find tail_gate at=3u
 meas tran vgn_final find vgn at=3u
 meas tran vvar_final find vvar at=3u
@@ -52,5 +54,6 @@ echo "vgn_ready_ns = $&vgn_ready_ns"
 echo "vvar_ready_ns = $&vvar_ready_ns"
 echo "late_change_mv = $&late_change_mv"
 echo "bias_ready_ns = $&bias_ready_ns"
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

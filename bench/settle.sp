@@ -4,6 +4,8 @@ settle: frequency at the first count window against its settled value, from vtun
 .include $ROOT/bench/tank_noise.sp
 .param start_tune=1.0
 
+.options klu
+
 * the logic's sequence at its earliest: hold 2 reference cycles after en, the msb 3 cycles
 * later, and the first window one cycle after that (38.46 ns cycles, en at 10 ns)
 .param t_en=10n t_hold=86.9n t_band=202.3n
@@ -28,7 +30,7 @@ xdiv_load div_cell div_out vdd 0 sg13g2_buf_1
 * 0.6 V reference through 20 ohm
 vcal_src vcal_s 0 0.6
 rcal vcal_s vcal 20
-ccal vcal_s 0 1n
+ccal vcal 0 1n
 
 * loop filter at its largest, left at start_tune by the charge pump, which stands apart from en on
 ctune vtune 0 100p
@@ -42,14 +44,16 @@ xload lo_p lo_n 0 lo_load
 xnoise xdut.tank_p xdut.tank_n tank_noise delay=10n
 
 .control
-save v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(en) v(xdut.vgn) v(xdut.tail_gate) v(xdut.xcore.gate_v1) v(xdut.xcore.gate_n1)
+save v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(en) v(xdut.xopen.vgn) v(xdut.xopen.tail_gate) v(xdut.xopen.xcore.gate_v1) v(xdut.xopen.xcore.gate_n1)
 set wr_singlescale
 set wr_vecnames
 foreach tune 1.0 0.2
   alterparam start_tune = $tune
   reset
-  tran 5p 410n 0 5p
-  wrdata settle_$tune v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(en) v(xdut.vgn) v(xdut.tail_gate) v(xdut.xcore.gate_v1) v(xdut.xcore.gate_n1)
+  * 10 ps steps read every frequency about 0.3 % low, alike in both windows, so their difference stands
+  tran 10p 410n 0 10p
+  wrdata settle_$tune v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(en) v(xdut.xopen.vgn) v(xdut.xopen.tail_gate) v(xdut.xopen.xcore.gate_v1) v(xdut.xopen.xcore.gate_n1)
 end
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -3,6 +3,8 @@ startup: enable to full lo swing in the band with the least loop gain
 .include $ROOT/bench/lo_load.sp
 .include $ROOT/bench/tank_noise.sp
 
+.options klu
+
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 ven en_src 0 pwl 0 0 20n 0 20.1n {vdd}
@@ -30,9 +32,13 @@ xnoise xdut.tank_p xdut.tank_n tank_noise delay=20n
 
 .control
 save v(lo_p) v(en) v(xdut.tank_p) v(xdut.tank_n)
-tran 5p 200n 0 5p
+
+* the row allows 100 ns from en to a fixed full swing, and the run ends 30 ns after that
+* the figure is a time to a fixed swing, which 10 ps steps resolve
+tran 10p 150n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(lo_p) v(en) v(xdut.tank_p) v(xdut.tank_n)
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -1,5 +1,6 @@
 tailnoise: tail noise current at 4.28 GHz into the common source, with and without the degeneration coil
 
+* sparse, since ngspice runs no .noise under klu
 .options sparse
 
 vdd vdd 0 {vdd}
@@ -87,5 +88,6 @@ let resonance = vecmax(real(frequency) * at_peak) / 1e9
 let zpeak = vecmax(zsource)
 echo "source_resonance_ghz = $&resonance"
 echo "source_peak_ohm = $&zpeak"
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -5,6 +5,8 @@ tank: eight bands at vtune 0.2, 0.6 and 1.0 V, one transient per vtune
 .include $ROOT/bench/core_copies.sp
 .param tune=0.2
 
+.options klu
+
 * band schedule, the same in hyalo/tank_post.py. The first window opens at 80 ns because
 * after the start the frequency still rises with about 20 ns at the slow corner.
 .param first=80n window=14n settle=30n
@@ -39,25 +41,25 @@ xdiv_load div_cell div_out vdd 0 sg13g2_buf_1
 xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done hyalo
 xload lo_p lo_n 0 lo_load
 xnoise xdut.tank_p xdut.tank_n tank_noise
-xtail_copy xdut.xcore.common xdut.tail_gate xdut.tail_source tail_copy
+xtail_copy xdut.xopen.xcore.common xdut.xopen.tail_gate xdut.xopen.tail_source tail_copy
 
 .control
 set num_threads=1
 op
-let tail_vds = v(xdut.xcore.common) - v(xdut.tail_source)
+let tail_vds = v(xdut.xopen.xcore.common) - v(xdut.xopen.tail_source)
 echo "tail_vdsat_op = $&@n.xtail_copy.xm.nsg13_lv_nmos[vdss]"
 echo "tail_vds_op = $&tail_vds"
 
 * tail current from the degeneration coil, which stays a schematic
-let tail_ids = i(l.xdut.xdegen.l1) + @r.xdut.xdegen.rp[i]
+let tail_ids = i(l.xdut.xopen.xdegen.l1) + @r.xdut.xopen.xdegen.rp[i]
 let tail_copy_error = 100 * abs(@n.xtail_copy.xm.nsg13_lv_nmos[ids] / tail_ids - 1)
 echo "tail_copy_error_pct = $&tail_copy_error"
 
-let buffer_margin = 1000 * (@n.xdut.xbuf.xtail.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xtail.nsg13_lv_nmos[vdss])
+let buffer_margin = 1000 * (@n.xdut.xopen.xbuf.xtail.nsg13_lv_nmos[vds] - @n.xdut.xopen.xbuf.xtail.nsg13_lv_nmos[vdss])
 echo "buffer_tail_margin_mv = $&buffer_margin"
 
 * eight windows, the last closing at first + 8 windows + 7 settles
-save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.common) v(xdut.tail_source) v(vtune)
+save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xopen.xcore.common) v(xdut.xopen.tail_source) v(vtune)
 set wr_singlescale
 set wr_vecnames
 foreach t 0.2 0.6 1.0
@@ -70,8 +72,9 @@ foreach t 0.2 0.6 1.0
   alter @e.xtail_copy.esource[gain] = 0
 
   tran 5p 402n 0 5p
-  wrdata tank_{$t}.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.common) v(xdut.tail_source) v(vtune)
+  wrdata tank_{$t}.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xopen.xcore.common) v(xdut.xopen.tail_source) v(vtune)
   destroy all
 end
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

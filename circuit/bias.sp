@@ -51,7 +51,7 @@ xvgn_switch vgn_filtered en_n vgn vdd sg13_lv_pmos w=10u l=0.13u ng=2
 * varactor gate bias, vdd at dc through 2 Mohm and filtered by 25 pF to vss, pole near 2 kHz with
 * the gates. Above it the varactors' coupling caps (2 x 4.6 pF to the tank, whose common mode follows
 * vdd) put about a quarter of vdd's variation on vvar, which cancels most of the pushing through
-* the common mode (pushing bench)
+* the common mode (the model bench's supply steps)
 xrv vdd vvar vss rhigh w=0.5u l=676u
 xcvs vvar vss cap_cmim w=129u l=129u
 * bypass while done is low, so that vvar follows vdd at power-up and during calibration;

@@ -1,5 +1,7 @@
 """Figures of the calibrate bench: function, spare, calibration time and power."""
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,12 +14,56 @@ CARRIER_MHZ = 2140.0
 HOLD_END = 1.44e-6
 LOW_WINDOW = (1.48e-6, 1.508e-6)
 HIGH_WINDOW = (1.55e-6, 1.578e-6)
-COLUMNS = ["v(lo_p)", "v(done)", "v(en)", "v(vtune)", "v(band0)", "v(band1)", "v(band2)", "i(vdd)", "v(div_out)"]
-REFERENCE_PERIOD = 1 / 26e6
-# the msb is set one reference cycle before the first window; each trial takes ten cycles,
-# eight of them counting
+COLUMNS = ["v(lo_p)", "v(done)", "v(en)", "v(vtune)", "v(band0)", "v(band1)", "v(band2)", "i(vdd)", "v(xlogic.div_clk_cell)"]
+DIVIDED = "v(xlogic.div_clk_cell)"
+
+# the logic's schedule in reference edges after en: the msb is set at edge 6, and trial n
+# counts the divided clock from edge 7 + 10 n to edge 15 + 10 n
+MSB_EDGE = 6
 WINDOW_CYCLES = 8
 TRIAL_CYCLES = 10
+TRIALS = 3
+# the logic's bridges switch high at 0.75 vdd; the windows open and close where the reference
+# crosses it, and the divided clock is counted where it crosses it behind the logic's input buffer
+LOGIC_LEVEL = 0.75
+
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", re.IGNORECASE)
+REFERENCE_SOURCE = re.compile(r"^vref\s+\S+\s+\S+\s+pulse\s*\(?([^)\n]*)", re.IGNORECASE | re.MULTILINE)
+
+
+def spice_number(text):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise MeasurementError(f"{text!r} is not a number")
+    return float(match[1]) * SCALE[(match[2] or "").lower()]
+
+
+def reference_pulse(deck):
+    """Delay, rise time and period of the reference source vref in the deck as run."""
+    if not deck.is_file():
+        raise MeasurementError(f"{deck}: no such file")
+    match = REFERENCE_SOURCE.search(deck.read_text(errors="replace"))
+    if not match:
+        raise MeasurementError(f"{deck}: no pulse source vref for the reference")
+    values = match[1].split()
+    if len(values) < 7:
+        raise MeasurementError(f"{deck}: vref's pulse has {len(values)} values, not 7")
+    delay, rise, period = (spice_number(values[index]) for index in (2, 3, 6))
+    if not period > 0:
+        raise MeasurementError(f"{deck}: vref's period is {period:g}")
+    return delay, rise, period
+
+
+def reference_edges(enabled, pulse):
+    """Times at which the reference's rising edges cross the logic's level, from the first after en's rise."""
+    delay, rise, period = pulse
+    start = delay + LOGIC_LEVEL * rise
+    # en and the reference rise together in the calibrate deck. en crosses later behind its
+    # 1 kohm, so the logic's first edge is the next one, as here
+    first = max(math.floor((enabled - start) / period) + 1, 0)
+    count = MSB_EDGE + (TRIALS - 1) * TRIAL_CYCLES + WINDOW_CYCLES + 1
+    return start + (first + np.arange(count)) * period
 
 
 def first_rise(time, signal, level, what):
@@ -31,20 +77,28 @@ def band_at(data, index, vdd):
     return sum(int(data[f"v(band{bit})"][index] > vdd / 2) << bit for bit in range(3))
 
 
-def trials(data, enabled, vdd):
-    """Band and count of each trial, counting the divider's rising edges in each window as the logic does."""
+def trials(data, enabled, edges, vdd):
+    """Band, count and the closest divider edge to a window's edge, for each trial."""
     time = data["time"]
     msb = crossings(time, data["v(band2)"], vdd / 2, "rising")
     msb = msb[msb > enabled]
     if not len(msb):
         raise MeasurementError("the msb is never set")
+    if not edges[MSB_EDGE - 1] < msb[0] < edges[MSB_EDGE]:
+        raise MeasurementError(f"the msb is set at {msb[0] * 1e6:.4f} us, not in the reference cycle after "
+                               f"edge {MSB_EDGE} from en ({edges[MSB_EDGE - 1] * 1e6:.4f} us)")
+
+    divided = crossings(time, data[DIVIDED], LOGIC_LEVEL * vdd, "rising")
+    if not len(divided):
+        raise MeasurementError("the divided clock never rises")
     results = []
-    for trial in range(3):
-        opens = msb[0] + (1 + trial * TRIAL_CYCLES) * REFERENCE_PERIOD
-        closes = opens + WINDOW_CYCLES * REFERENCE_PERIOD
+    for trial in range(TRIALS):
+        opens = edges[MSB_EDGE + trial * TRIAL_CYCLES]
+        closes = edges[MSB_EDGE + trial * TRIAL_CYCLES + WINDOW_CYCLES]
         band = band_at(data, np.searchsorted(time, opens + 1e-9), vdd)
-        count = count_edges(time, data["v(div_out)"], [(opens, closes)], vdd / 2)[0]
-        results.append((band, count))
+        count = count_edges(time, data[DIVIDED], [(opens, closes)], LOGIC_LEVEL * vdd)[0]
+        closest = min(np.abs(divided - opens).min(), np.abs(divided - closes).min())
+        results.append((band, count, closest))
     return results
 
 
@@ -60,6 +114,7 @@ def tuned_frequency(data, window, tune):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = read_wrdata(folder / "calibrate.txt", COLUMNS)
+    pulse = reference_pulse(folder / "run.sp")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     data["vdd"] = vdd
     time = data["time"]
@@ -67,8 +122,10 @@ def main():
     enabled = first_rise(time, data["v(en)"], vdd / 2, "en")
     done = first_rise(time, data["v(done)"], vdd / 2, "done")
     print_figure("cal_time_us", (done - enabled) * 1e6)
-    for trial, (band, count) in enumerate(trials(data, enabled, vdd), 1):
-        print(f"trial {trial}: band {band} counted {count}")
+    edges = reference_edges(enabled, pulse)
+    for trial, (band, count, closest) in enumerate(trials(data, enabled, edges, vdd), 1):
+        print(f"trial {trial}: band {band} counted {count}, closest divider edge {closest * 1e9:.3f} ns "
+              f"from the window's ends")
         print_figure(f"trial{trial}_band", band)
         print_figure(f"trial{trial}_count", count)
     hold_end = enabled + HOLD_END

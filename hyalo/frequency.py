@@ -7,15 +7,17 @@ The oscillator settles where the tank takes no current at the fundamental:
 Its imaginary part gives the frequency f and its real part the amplitude A, the peak of the
 differential fundamental, in band b at vtune v. Each admittance comes from a run at the corner:
 
-Y_coil(f)     .ac of the tank coil alone, with its loss and its own capacitance.
-Y_bank(b, f)  .ac of the analog top without its coil, at its operating point, with each bit set
-              alone, less band 0: each bit's units on less off, with their wiring in the
-              extracted core. The bits add within about 1 fF.
+Y_coil(f)     .ac of the tank coil alone, with its loss and its own capacitance
+              (bench/model_coil.sp).
+Y_bank(b, f)  .ac of the analog top without its coil (circuit/hyalo_open.sp), at its operating
+              point, with each bit set alone, less band 0: each bit's units on less off, with
+              their wiring in the extracted core. The bits add within about 1 fF
+              (bench/model_bank.sp).
 Y_core        the analog top without its coil, in band 0, driven across the tank by a sine of
-              peak A at f with its common mode left free. The fundamental of the drive's current
-              over that of its voltage is G + j 2 pi f C: the varactors' C-V under the swing, the
-              pairs' capacitance and negative conductance under the swing, the fixed capacitors,
-              the buffer's input and the wiring.
+              peak A at f with its common mode left free (bench/model_drive.sp). The
+              fundamental of the drive's current over that of its voltage is G + j 2 pi f C: the
+              varactors' C-V under the swing, the pairs' capacitance and negative conductance
+              under the swing, the fixed capacitors, the buffer's input and the wiring.
 
 The third harmonic. Under a pure sine the core draws I3 at 3 f, and a real tank turns it into a
 third harmonic V3 of 3 to 8 % of A, which moves C by up to tens of fF near the top of the swing.
@@ -39,71 +41,32 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import fsolve
 
-from hyalo.decks import bit_levels, fixture, simulate
+from hyalo.decks import simulate
+from hyalo.design import BANDS, CARRIER_MHZ, TUNES, VCAL
 from hyalo.measure import MeasurementError, phasor, read_wrdata
 
-BANDS = range(8)
-TUNES = (0.2, 0.6, 1.0)
-CHARACTERISED_TUNE = 0.6
+CHARACTERISED_TUNE = VCAL
 
 # the drive: at the carrier, at three amplitudes (fractions of vdd) that bracket every band's
 # swing at the three corners, 0.69 to 0.80 vdd
-F_DRIVE = 2.14e9
+F_DRIVE = CARRIER_MHZ * 1e6
 # a second frequency at the middle amplitude gives each quantity's slope in f
 F_SECOND = 2.30e9
 SWINGS = (0.66, 0.74, 0.82)
 STOP = 80e-9
-STEPS_PER_PERIOD = 64
 # the core settles in the first 40 ns, mostly the varactor gates' 17 ns; the two windows must agree
 WINDOWS = ((40e-9, 60e-9), (60e-9, 80e-9))
 MAX_DRIFT_FF = 2.0
 MAX_DRIFT_MS = 0.05
 
-# .ac grid, up to three times the highest band
-AC_START = 1.5e9
-AC_STOP = 8e9
-AC_POINTS = 131
-
 # a solved swing may lie this far outside the driven ones, in fractions of vdd
 SWING_MARGIN = 0.03
 
-DRIVE_COLUMNS = ["v(xdut.tank_p)", "v(xdut.tank_n)", "i(vdrive_p)", "i(vdrive_n)"]
+DRIVE_COLUMNS = ["v(tank_p)", "v(tank_n)", "i(vdrive_p)", "i(vdrive_n)"]
 
-
-def coil_deck(corner):
-    return "\n".join([
-        "tank coil alone",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        "xcoil p n 0 tank_coil",
-        "* 1 Gohm gives the coil's nodes a dc path",
-        "rground p 0 1g",
-        "idrive n p dc 0 ac 1",
-        ".control",
-        f"ac lin {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}",
-        "let admittance = 1 / (v(p) - v(n))",
-        "let conductance = real(admittance)",
-        "let susceptance = imag(admittance)",
-        "set wr_singlescale", "set wr_vecnames",
-        "wrdata coil.txt conductance susceptance",
-        ".endc", ".end"]) + "\n"
-
-
-BANK_CODES = (0, 1, 2, 4)
-
-
-def small_signal_deck(corner):
-    """The top without its coil at its operating point, band 0 and each bit alone."""
-    lines = ["itest xdut.tank_n xdut.tank_p dc 0 ac 1", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for code in BANK_CODES:
-        lines += [f"alter vband{bit} dc = {level:.6g}" for bit, level in enumerate(bit_levels(code, corner.vdd))]
-        lines += ["op", f"ac lin {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}",
-                  "let admittance = 1 / (v(xdut.tank_p) - v(xdut.tank_n))",
-                  "let conductance = real(admittance)",
-                  "let susceptance = imag(admittance)",
-                  f"wrdata code{code}.txt conductance susceptance"]
-    lines += [".endc", ".end"]
-    return fixture(corner, False, f"{CHARACTERISED_TUNE:.6g}", bit_levels(0, corner.vdd), "\n".join(lines), coil=False)
+# band 0 and each bit alone, as bench/model_bank.sp writes them
+BANK_FILES = {0: "band0.txt", 1: "bit0.txt", 2: "bit1.txt", 4: "bit2.txt"}
+BANK_CODES = tuple(BANK_FILES)
 
 
 def read_admittance(path):
@@ -127,32 +90,15 @@ class Admittance:
         return self(f).imag / (2 * math.pi * f)
 
 
-def drive_deck(corner, tune, swing, f, third):
-    """The top without its coil, band 0, driven across the tank; third is the complex V3 against a cosine fundamental."""
-    step = 1 / f / STEPS_PER_PERIOD
-    # sin(... phase) with the phase in degrees; a cosine is the sine at 90
-    phase = math.degrees(cmath.phase(third)) + 90 if third else 90
-    extra = "\n".join([
-        "* drive across the tank with its common mode free: the fundamental in series with the third harmonic",
-        f"vdrive_p xdut.tank_p third_p dc 0 sin(0 {swing / 2:.6g} {f:.6g} 0 0 90)",
-        f"vdrive_n xdut.tank_n third_n dc 0 sin(0 {-swing / 2:.6g} {f:.6g} 0 0 90)",
-        f"vthird_p third_p common_mode dc 0 sin(0 {abs(third) / 2:.6g} {3 * f:.6g} 0 0 {phase:.6g})",
-        f"vthird_n third_n common_mode dc 0 sin(0 {-abs(third) / 2:.6g} {3 * f:.6g} 0 0 {phase:.6g})",
-        ".control",
-        "save " + " ".join(DRIVE_COLUMNS),
-        f"tran {step:.6g} {STOP:.6g} 0 {step:.6g}",
-        "set wr_singlescale", "set wr_vecnames",
-        "wrdata drive.txt " + " ".join(DRIVE_COLUMNS),
-        ".endc", ".end"])
-    return fixture(corner, False, f"{tune:.6g}", bit_levels(0, corner.vdd), extra, coil=False)
-
-
 def drive(corner, name, tune, swing, f, third=0j):
     """Admittance at the fundamental f and the current at 3 f, referred to the fundamental's phase."""
-    folder, _ = simulate(corner, name, drive_deck(corner, tune, swing, f, third), ["drive.txt"])
+    # the third harmonic's phase in degrees of a sine; a cosine is the sine at 90
+    phase = math.degrees(cmath.phase(third)) + 90 if third else 90
+    parameters = {"tune": tune, "swing": swing, "f": f, "third": abs(third), "phase": phase, "stop": STOP}
+    folder, _ = simulate(corner, name, "model_drive.sp", parameters, ["drive.txt"])
     data = read_wrdata(folder / "drive.txt", DRIVE_COLUMNS)
     time = data["time"]
-    voltage = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
+    voltage = data["v(tank_p)"] - data["v(tank_n)"]
     # a source's current flows from its + node through it, so the drive feeds -i into tank_p
     current = (data["i(vdrive_n)"] - data["i(vdrive_p)"]) / 2
     found = []
@@ -254,27 +200,36 @@ class Model:
         return (self.bank_bits[1 << bit].capacitance(F_DRIVE) - self.bank_bits[0].capacitance(F_DRIVE)) / units * 1e15
 
 
-def characterise(corner, threads=2):
-    """Run every block simulation of (1) at this corner and return the model."""
-    folder, _ = simulate(corner, "freq_coil", coil_deck(corner), ["coil.txt"])
-    coil = Admittance(*read_admittance(folder / "coil.txt"))
-    folder, _ = simulate(corner, "freq_small_signal", small_signal_deck(corner), [f"code{code}.txt" for code in BANK_CODES])
-    bank = {code: Admittance(*read_admittance(folder / f"code{code}.txt")) for code in BANK_CODES}
-    core = bank[0]
+def characterise(corner):
+    """Run every block simulation of (1) at this corner and return the model.
+
+    The drives start beside the coil and bank runs, and hyalo/ngspice.py holds the number of
+    processes at once to the cores that it may use.
+    """
+    def coil_run():
+        folder, _ = simulate(corner, "freq_coil", "model_coil.sp", outputs=["coil.txt"])
+        return Admittance(*read_admittance(folder / "coil.txt"))
+
+    def bank_run():
+        folder, _ = simulate(corner, "freq_bank", "model_bank.sp", {"tune": CHARACTERISED_TUNE}, list(BANK_FILES.values()))
+        return {code: Admittance(*read_admittance(folder / name)) for code, name in BANK_FILES.items()}
 
     swings = [fraction * corner.vdd for fraction in SWINGS]
     points = [(CHARACTERISED_TUNE, swing, F_DRIVE) for swing in swings]
     points += [(tune, swings[1], F_DRIVE) for tune in TUNES if tune != CHARACTERISED_TUNE]
     points += [(CHARACTERISED_TUNE, swings[1], F_SECOND)]
 
-    def both(point):
-        tune, swing, f = point
-        label = f"freq_drive_{int(round(tune * 10)):02d}_{int(round(swing * 1000))}mv_{int(round(f / 1e6))}mhz"
-        alone = drive(corner, label + "_alone", tune, swing, f)
-        # first guess of V3: the core's small-signal admittance at 3 f with the coil
-        third = -alone["third_current"] / (coil(3 * f) + core(3 * f))
-        return alone, drive(corner, label + "_third", tune, swing, f, third)
+    with ThreadPoolExecutor(len(points) + 2) as pool:
+        coil = pool.submit(coil_run)
+        bank = pool.submit(bank_run)
 
-    with ThreadPoolExecutor(threads) as pool:
+        def both(point):
+            tune, swing, f = point
+            label = f"freq_drive_{int(round(tune * 10)):02d}_{int(round(swing * 1000))}mv_{int(round(f / 1e6))}mhz"
+            alone = drive(corner, label + "_alone", tune, swing, f)
+            # first guess of V3: the core's small-signal admittance at 3 f with the coil
+            third = -alone["third_current"] / (coil.result()(3 * f) + bank.result()[0](3 * f))
+            return alone, drive(corner, label + "_third", tune, swing, f, third)
+
         runs = dict(zip(points, pool.map(both, points)))
-    return Model(coil, bank, runs, corner.vdd)
+        return Model(coil.result(), bank.result(), runs, corner.vdd)

@@ -1,28 +1,41 @@
-"""Model of HYALO at one corner, from block simulations that it runs itself.
+"""Model of HYALO at one corner, from block simulations that it runs itself, with the transistor
+runs that judge it: its agreement, the phase noise and the frequency's pushing by vdd.
 
 Frequency and swing: hyalo/frequency.py predicts every band at vtune 0.2, 0.6 and 1.0 V by
 harmonic balance of the tank, from an .ac of the coil, an .ac of the bank in place and driven
 runs of the core without its coil. The model's calibration is the logic's search on its own
 frequencies at vcal.
 
-Against the transistors: three transients of the analog top in calibrate mode, one for each
-vtune, each stepping through the bands, give every band's settled frequency and swing. Calibrate
-mode settles fastest, and its frequencies are those of run mode, since no bias filter resistor
-carries DC current. freq_error_pct is the worst of the eight bands at 0.6 V.
+Against the transistors: one transient of the analog top in calibrate mode at vcal, stepping
+through the bands (bench/model_table.sp), gives every band's settled frequency and swing.
+Calibrate mode settles fastest, and its frequencies are those of run mode, since no bias filter
+resistor carries DC current. freq_error_pct is the worst of the eight bands.
 
-Phase noise: the bands that the search can choose at this corner are then simulated near
-2.14 GHz: their tuning slope from runs at the vtune of 2125, 2140 and 2155 MHz, and the
-frequency's sensitivity to the pair's gate bias, the tail gate and the tail current from runs
-with a small current injected into each. A run-mode .noise at the same point gives each node's
-density at 1 MHz, the tail device's own noise from a lone kit device at the tail's voltages,
-and the tank's loss, Q and noise factor.
+Placing the points: the search can choose a band on the transistors' frequencies at vcal, and
+every such band must reach 15 MHz past the carrier at both ends of the vtune range in the
+model's prediction, or the bench fails. The vtunes of 2110, 2140 and 2170 MHz are
+placed on the quadratic through the band's predicted frequencies, which lie within 0.2 % of the
+transistors', and a run placed there that lands more than 15 MHz from its target fails.
 
-L(1 MHz) is the power sum of Leeson's term for the tank and the FM term
-(K d)^2 / (2 fm^2) of each node and of the supply, whose 10 nV/rtHz of white noise
-acts through the pushing that a step of vdd gives in run mode (hyalo/supply.py). It is
-an estimate: ngspice has no periodic noise analysis, so the pair's noise factor comes
-from its devices' thermal noise at the operating point and the tail's noise at twice
-the carrier from .noise.
+Pushing: a step of vdd in run mode at the vtunes of 2110, 2140 and 2170 MHz (hyalo/supply.py)
+gives the pushing at 1 MHz, and supply_pushing_mhz_per_v is its largest magnitude over the bands.
+An .ac at each point gives vvar's share of vdd at 1 MHz and of vtune at 100 kHz, by which the
+tuning gain above vvar's filter corner falls short of its DC value.
+
+Phase noise: each supply step starts in calibrate mode from the operating point, and done
+comes after a settled window, so the step's run also gives the band's frequency at its vtune
+in calibrate mode. The three give the steepest tuning slope that the band uses over the
+receive band. Runs at the carrier with a small current injected into the pair's gate bias,
+the tail gate and the common source (bench/model_point.sp) give the frequency's sensitivity
+to each against the carrier's step run. A run-mode .noise at the carrier (bench/model_noise.sp) gives each node's
+density at 1 MHz, the tail device's own noise from a lone kit device at the tail's voltages, the
+tank's loss, Q and noise factor, and vvar's shares there.
+
+L(1 MHz) is the power sum of Leeson's term for the tank and the FM term (K d)^2 / (2 fm^2) of
+each node and of the supply, whose 10 nV/rtHz of white noise acts through the pushing at
+2140 MHz. It is an estimate: ngspice has no periodic noise analysis, so the pair's noise factor
+comes from its devices' thermal noise at the operating point and the tail's noise at twice the
+carrier from .noise.
 """
 import math
 import resource
@@ -32,12 +45,13 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from hyalo import frequency as tank_model
-from hyalo.frequency import BANDS, TUNES
-from hyalo.decks import Corner, bit_levels, figures, fixture, pwl, simulate
-from hyalo.measure import MeasurementError, amplitude, frequency, phasor, print_figure, read_wrdata, worst
+from hyalo import ngspice
+from hyalo.decks import Corner, figures, simulate
+from hyalo.design import BANDS, CARRIER_MHZ, SPARE_MHZ, TUNE_HIGH, TUNE_LOW, TUNES, VCAL, band_bits
+from hyalo.measure import MeasurementError, amplitude, frequency, phasor, print_figure, print_worst, read_wrdata, worst
 from hyalo.phase_noise import BOLTZMANN, fm_term, leeson, power_sum, sensitivities
-from hyalo.search import CARRIER_MHZ, VCAL, calibrate, choosable
-from hyalo.supply import step_run
+from hyalo.search import calibrate, choosable
+from hyalo.supply import DONE_AT, SHARES, step_figures, step_record, transfer_run
 
 OFFSET = 1e6
 # offsets of the spectrum for the datasheet, two a decade; 1 MHz is the third
@@ -45,30 +59,31 @@ SPECTRUM = (1e5, 10 ** 5.5, 1e6, 10 ** 6.5, 1e7)
 FM_NODES = ("tail_gate", "pair_gates", "varactor_gates", "vgn", "tail_device")
 # white noise on vdd that the phase noise is stated with, V/rtHz
 SUPPLY_NOISE = 10e-9
-SPARE_MHZ = 15.0
 
-# table transients: a segment per band, the first one longer for start-up
+# the supply steps, whose calibrate-mode starts are also the noise points
+PUSHING_TARGETS_MHZ = (CARRIER_MHZ - 30.0, CARRIER_MHZ, CARRIER_MHZ + 30.0)
+MAX_PLACEMENT_ERROR_MHZ = 15.0
+
+# table transient: a segment per band, the first one longer for start-up
 START = 110e-9
 SETTLE = 30e-9
 WINDOW = 14e-9
 MAX_DRIFT_MHZ = 0.5
 
-# runs from the operating point, one per vtune or perturbation
+# runs from the operating point, one per step or perturbation
 POINT_WINDOW = (90e-9, 120e-9)
+POINT_DELAY = POINT_WINDOW[1] - DONE_AT
 
 # injected currents: into vgn, into the tail gate and into the common source
 PERTURBATIONS = {"vgn": 5e-6, "tail_gate": 3e-6, "common": 50e-6}
 
-# lone kit devices of the core's sizes, biased at the core's node voltages; their currents are held
-# to the tail current, as bench/core_copies.sp's are, so that a size that no longer matches fails
-PAIR_NMOS = "sg13_lv_nmos w=64u l=0.13u ng=8"
-PAIR_PMOS = "sg13_lv_pmos w=150u l=0.13u ng=20"
-TAIL = "sg13_lv_nmos w=150u l=0.3u ng=15"
+# the noise deck's lone device copies must carry the core's currents within this
 MAX_COPY_ERROR_PCT = 1.0
 
 # a switching pair hands the tail's noise near twice the carrier to the tank through
 # the fundamental of a square wave, (2 / pi)^2 of its power
 TAIL_CONVERSION = (2 / math.pi) ** 2
+
 
 def segment_times(index):
     """Start, window open and window close of a table segment."""
@@ -79,31 +94,10 @@ def segment_times(index):
 
 
 def run_table(corner, tune):
-    """One transient at one vtune through the eight bands; {band: (MHz, drift MHz, amplitude V, fundamental V)}.
-
-    vtune stays put within a run, because the varactor gates take about 80 ns to
-    follow a step of 0.4 V to within 0.3 MHz, while a band switch settles in 30 ns.
-    """
-    ramp = 100e-12
-    bit_points = [[] for _ in range(3)]
-    for band in BANDS:
-        start = segment_times(band)[0]
-        levels = bit_levels(band, corner.vdd)
-        for bit in range(3):
-            if band:
-                bit_points[bit].append((start, bit_points[bit][-1][1]))
-            bit_points[bit].append((start + ramp, levels[bit]))
-    stop = segment_times(BANDS[-1])[2]
+    """One transient at one vtune through the eight bands; {band: (MHz, drift MHz, amplitude V, fundamental V)}."""
     name = f"table_{int(round(tune * 10)):02d}"
-    extra = "xnoise xdut.tank_p xdut.tank_n tank_noise delay=1n\n" + "\n".join([
-        ".control",
-        "save v(xdut.tank_p) v(xdut.tank_n)",
-        f"tran 5p {stop:.6g} 0 5p",
-        "set wr_singlescale", "set wr_vecnames",
-        "wrdata table.txt v(xdut.tank_p) v(xdut.tank_n)",
-        ".endc", ".end"])
-    text = fixture(corner, False, f"{tune:.6g}", [pwl(points) for points in bit_points], extra)
-    folder, _ = simulate(corner, name, text, ["table.txt"])
+    parameters = {"tune": tune, "first": START, "window": WINDOW, "settle": SETTLE}
+    folder, _ = simulate(corner, name, "model_table.sp", parameters, ["table.txt"])
     data = read_wrdata(folder / "table.txt", ["v(xdut.tank_p)", "v(xdut.tank_n)"])
     time = data["time"]
     differential = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
@@ -119,31 +113,12 @@ def run_table(corner, tune):
     return results
 
 
-def point_deck(corner, band, tune, injections, stop=POINT_WINDOW[1]):
-    sources = "\n".join(f"i{node} 0 {target} dc {current:.6g}" for node, (target, current) in injections.items())
-    extra = "\n".join([
-        "xnoise xdut.tank_p xdut.tank_n tank_noise delay=1n",
-        sources,
-        ".control",
-        "save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.gate_n1) v(xdut.xcore.gate_n2) v(xdut.tail_gate)",
-        f"tran 5p {stop:.6g} 0 5p",
-        "set wr_singlescale", "set wr_vecnames",
-        "wrdata point.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.gate_n1) v(xdut.xcore.gate_n2) v(xdut.tail_gate)",
-        ".endc", ".end"])
-    return fixture(corner, False, f"{tune:.6g}", bit_levels(band, corner.vdd), extra)
+POINT_COLUMNS = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.xopen.xcore.gate_n1)", "v(xdut.xopen.xcore.gate_n2)",
+                 "v(xdut.xopen.tail_gate)"]
 
 
-INJECTION_NODES = {"vgn": "xdut.vgn", "tail_gate": "xdut.tail_gate", "common": "xdut.xcore.common"}
-
-
-def run_point(corner, name, band, tune, perturbation=None, window=POINT_WINDOW):
-    """A settled point from the operating point: frequency, amplitude and the bias nodes' means."""
-    injections = {}
-    if perturbation:
-        injections[perturbation] = (INJECTION_NODES[perturbation], PERTURBATIONS[perturbation])
-    folder, _ = simulate(corner, name, point_deck(corner, band, tune, injections, window[1]), ["point.txt"])
-    columns = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.xcore.gate_n1)", "v(xdut.xcore.gate_n2)", "v(xdut.tail_gate)"]
-    data = read_wrdata(folder / "point.txt", columns)
+def settled_point(name, data, window=POINT_WINDOW, perturbation=None):
+    """Frequency, amplitude and the bias nodes' means in a window of a record; fails when the frequency still moves."""
     time = data["time"]
     differential = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
     begin, end = window
@@ -155,10 +130,29 @@ def run_point(corner, name, band, tune, perturbation=None, window=POINT_WINDOW):
     return {
         "mhz": frequency(time, differential, begin, end) / 1e6,
         "amplitude": amplitude(time, differential, begin, end),
-        "pair_gates": float(np.mean(data["v(xdut.xcore.gate_n1)"][inside] + data["v(xdut.xcore.gate_n2)"][inside]) / 2),
-        "tail_gate": float(np.mean(data["v(xdut.tail_gate)"][inside])),
+        "pair_gates": float(np.mean(data["v(xdut.xopen.xcore.gate_n1)"][inside] + data["v(xdut.xopen.xcore.gate_n2)"][inside]) / 2),
+        "tail_gate": float(np.mean(data["v(xdut.xopen.tail_gate)"][inside])),
         "common": PERTURBATIONS["common"] if perturbation == "common" else 0.0,
     }
+
+
+def run_point(corner, name, band, tune, perturbation=None):
+    """A settled point from the operating point in calibrate mode, with a current injected or none."""
+    parameters = {"tune": tune, **band_bits(band), "stop": POINT_WINDOW[1]}
+    if perturbation:
+        parameters[f"{perturbation}_current"] = PERTURBATIONS[perturbation]
+    folder, _ = simulate(corner, name, "model_point.sp", parameters, ["point.txt"])
+    return settled_point(name, read_wrdata(folder / "point.txt", POINT_COLUMNS), perturbation=perturbation)
+
+
+def point_step_run(corner, name, band, tune):
+    """A settled point in calibrate mode and the supply step after it, from one transient.
+
+    done, the step and the windows come POINT_DELAY later than in hyalo/supply.py's own step, so
+    that the calibrate-mode start holds the point's window.
+    """
+    data = step_record(corner, name, band, tune, POINT_DELAY)
+    return settled_point(name, data), step_figures(name, data, POINT_DELAY)
 
 
 def crossing_tune(points, target_mhz):
@@ -174,124 +168,38 @@ def crossing_tune(points, target_mhz):
     return float(inside[0])
 
 
-def candidate_bands(table):
-    """Bands that the search can choose here and that cover the carrier with spare at 0.2 and 1.0 V."""
-    chosen = [band for band in choosable({band: table[band, VCAL][0] for band in BANDS})
-              if table[band, 0.2][0] <= CARRIER_MHZ - SPARE_MHZ and table[band, 1.0][0] >= CARRIER_MHZ + SPARE_MHZ]
+def candidate_bands(at_vcal, prediction):
+    """Bands that the search can choose on at_vcal {band: MHz}; each must cover the carrier with spare
+    at both ends of the vtune range in prediction {(band, vtune): (MHz, V)}, or the bench fails."""
+    chosen = choosable(at_vcal)
     if not chosen:
-        raise MeasurementError(f"no band can be calibrated to {CARRIER_MHZ} MHz with {SPARE_MHZ} MHz spare")
+        raise MeasurementError("the search can choose no band")
+    short = []
+    for band in chosen:
+        low, high = prediction[band, TUNE_LOW][0], prediction[band, TUNE_HIGH][0]
+        if not (low <= CARRIER_MHZ - SPARE_MHZ and high >= CARRIER_MHZ + SPARE_MHZ):
+            print(f"band {band} can be chosen but spans {low:.1f} to {high:.1f} MHz over vtune "
+                  f"{TUNE_LOW} to {TUNE_HIGH} V, less than {SPARE_MHZ:.0f} MHz past {CARRIER_MHZ:.0f} MHz")
+            short.append(band)
+    if short:
+        raise MeasurementError(f"bands {short} can be chosen without {SPARE_MHZ:.0f} MHz spare")
     return chosen
 
 
-def noise_deck(corner, band, tune, f0):
-    """Run mode at the operating point: node densities at 1 MHz, the devices' noise near f0 and 2 f0, the tank's admittance."""
-    lone = "\n".join([
-        "* lone kit devices at the core's voltages",
-        "vln_d ln_d 0 0", "vln_g ln_g 0 dc 0 ac 1", "vln_s ln_s 0 0", "vln_sense ln_d ln_dd 0",
-        f"xln ln_dd ln_g ln_s 0 {PAIR_NMOS}", "hln ln_out 0 vln_sense 1",
-        "vlp_d lp_d 0 0", "vlp_g lp_g 0 dc 0 ac 1", "vlp_sense lp_d lp_dd 0",
-        f"xlp lp_dd lp_g vdd vdd {PAIR_PMOS}", "hlp lp_out 0 vlp_sense 1",
-        "vlt_d lt_d 0 0", "vlt_g lt_g 0 dc 0 ac 1", "vlt_s lt_s 0 0", "vlt_sense lt_d lt_dd 0",
-        f"xlt lt_dd lt_g lt_s 0 {TAIL}", "hlt lt_out 0 vlt_sense 1",
-    ])
-    probes = "\n".join([
-        "* common modes of the gate pairs",
-        "epair pair_gates 0 value={(v(xdut.xcore.gate_n1) + v(xdut.xcore.gate_n2)) / 2}",
-        "evaractor varactor_gates 0 value={(v(xdut.xcore.gate_v1) + v(xdut.xcore.gate_v2)) / 2}",
-        "* differential probe of the tank and a common-source probe",
-        "itank xdut.tank_n xdut.tank_p dc 0 ac 0",
-    ])
-    tail_copy = "\n".join([
-        "* the tail alone near twice the carrier, as the tailnoise bench holds it: a second core",
-        "* and bias with the pair's gates at vss and the common source held at the first one's voltage",
-        "itn_ref vdd tn_iref 50u",
-        "xtn_bias vdd 0 tn_iref en done tn_tail_gate tn_vgn tn_vvar bias",
-        "vtn_off tn_off 0 0",
-        "vtn_offn tn_offn 0 {vdd}",
-        "xtn_core vdd 0 tn_tank_p tn_tank_n vtune tn_off tn_off tn_off tn_offn tn_offn tn_offn 0 0 tn_tail_gate tn_tail_source tn_vvar core",
-        "xtn_tank tn_tank_p tn_tank_n 0 tank_coil",
-        "xtn_degen tn_tail_source 0 0 tail_coil",
-        "vtn_common xtn_core.common 0 dc 0.3 ac 1",
-        "htn_sense tn_out 0 vtn_common 1",
-    ])
-    f2 = 2 * f0
-    control = [
-        ".options sparse",
-        ".control",
-        "op",
-        "let vgate_n = v(xdut.xcore.gate_n1)",
-        "let vtank_p = v(xdut.tank_p)",
-        "let vtank_n = v(xdut.tank_n)",
-        "let vcommon = v(xdut.xcore.common)",
-        "let vtail_gate = v(xdut.tail_gate)",
-        "let vtail_source = v(xdut.tail_source)",
-        "alter vtn_common dc = vcommon",
-        "alter vln_d dc = vtank_p", "alter vln_g dc = vgate_n", "alter vln_s dc = vcommon",
-        "alter vlp_d dc = vtank_p", "alter vlp_g dc = vtank_n",
-        "alter vlt_d dc = vcommon", "alter vlt_g dc = vtail_gate", "alter vlt_s dc = vtail_source",
-        "op",
-        "let gm_n = @n.xln.nsg13_lv_nmos[gm]",
-        "let gm_p = @n.xlp.nsg13_lv_pmos[gm]",
-        "let id_tail = i(vlt_sense)",
-        "let id_nmos = abs(i(vln_sense))",
-        "let id_pmos = abs(i(vlp_sense))",
-        "* the tail current through the degeneration coil, which stays a schematic",
-        "let coil_current = i(l.xdut.xdegen.l1) + @r.xdut.xdegen.rp[i]",
-        "echo \"gm_n = $&gm_n\"",
-        "echo \"gm_p = $&gm_p\"",
-        "echo \"id_tail = $&id_tail\"",
-        "echo \"id_nmos = $&id_nmos\"",
-        "echo \"id_pmos = $&id_pmos\"",
-        "echo \"coil_current = $&coil_current\"",
-    ]
-    # a single-point noise run leaves its spectrum as the current plot
-    runs = [("tail_gate", "v(xdut.tail_gate)", "vtune_src", OFFSET),
-            ("pair_gates", "v(pair_gates)", "vtune_src", OFFSET),
-            ("varactor_gates", "v(varactor_gates)", "vtune_src", OFFSET),
-            ("vgn", "v(xdut.vgn)", "vtune_src", OFFSET),
-            ("tail_device", "v(lt_out)", "vlt_g", OFFSET),
-            ("nmos_f0", "v(ln_out)", "vln_g", f0),
-            ("pmos_f0", "v(lp_out)", "vlp_g", f0),
-            ("tail_2f0", "v(tn_out)", "vtn_common", f2)]
-    for label, output, source, at in runs:
-        control += [f"noise {output} {source} lin 1 {at:.9g} {at:.9g}",
-                    "let density = onoise_spectrum",
-                    f"echo \"density_{label} = $&density\""]
-    # the same nodes over the spectrum's offsets, for the datasheet's plot
-    # a sweep ends in its integrated noise, one plot after its spectrum
-    for label, output, source, _ in runs[:len(FM_NODES)]:
-        control += [f"noise {output} {source} dec 2 {SPECTRUM[0]:.9g} {SPECTRUM[-1]:.9g}",
-                    "setplot previous",
-                    "let spectrum = onoise_spectrum",
-                    "let offsets = frequency"]
-        for index in range(len(SPECTRUM)):
-            control += [f"let point = spectrum[{index}]", f"echo \"spectrum_{label}_{index} = $&point\""]
-    for index in range(len(SPECTRUM)):
-        control += [f"let point = offsets[{index}]", f"echo \"spectrum_offset_{index} = $&point\""]
-    control += [
-        "* tank admittance near f0",
-        "alter @vtune_src[acmag] = 0",
-        "alter @itank[acmag] = 1",
-        f"ac lin 201 {0.9 * f0:.9g} {1.1 * f0:.9g}",
-        "let admittance = 1 / (v(xdut.tank_p) - v(xdut.tank_n))",
-        "let susceptance = imag(admittance)",
-        "let conductance = real(admittance)",
-        "let coupling = real(v(xdut.xcore.gate_n2) / v(xdut.tank_p))",
-        "meas ac f_zero when susceptance = 0",
-        "meas ac g_total find conductance at = f_zero",
-        "meas ac coupling_f0 find coupling at = f_zero",
-        "let slope = deriv(susceptance) / (2 * pi)",
-        "meas ac db_dw find slope at = f_zero",
-        "echo \"f_small_signal = $&f_zero\"",
-        "echo \"g_total = $&g_total\"",
-        "echo \"coupling = $&coupling_f0\"",
-        "echo \"db_dw = $&db_dw\"",
-        ".endc", ".end",
-    ]
-    extra = "\n".join([lone, probes, tail_copy] + control)
-    # vtune_src needs an ac value to act as the noise runs' nominal input; its density is not used
-    text = fixture(corner, True, f"dc {tune:.6g} ac 1", bit_levels(band, corner.vdd), extra)
-    return text
+def place(prediction, bands):
+    """{(band, MHz): vtune} of every noise point and supply step, on the model's prediction."""
+    placed = {}
+    for band in bands:
+        points = {tune: prediction[band, tune][0] for tune in TUNES}
+        for target in PUSHING_TARGETS_MHZ:
+            placed[band, target] = crossing_tune(points, target)
+    return placed
+
+
+def check_placement(name, measured_mhz, target_mhz):
+    if not abs(measured_mhz - target_mhz) <= MAX_PLACEMENT_ERROR_MHZ:
+        raise MeasurementError(f"{name} runs at {measured_mhz:.2f} MHz, more than {MAX_PLACEMENT_ERROR_MHZ:.0f} MHz "
+                               f"from its target {target_mhz:.0f} MHz")
 
 
 NOISE_FIGURES = ["gm_n", "gm_p", "id_tail", "id_nmos", "id_pmos", "coil_current", "f_small_signal", "g_total", "coupling", "db_dw",
@@ -301,6 +209,49 @@ SPECTRUM_FIGURES = ([f"spectrum_{label}_{index}" for label in FM_NODES for index
                     + [f"spectrum_offset_{index}" for index in range(len(SPECTRUM))])
 
 
+def noise_run(corner, band, tune, f0):
+    """Run mode at the operating point: the noise deck's figures and vvar's shares."""
+    parameters = {"tune": tune, **band_bits(band), "f0": f0 * 1e6}
+    _, log = simulate(corner, f"band{band}_noise", "model_noise.sp", parameters)
+    return figures(log, NOISE_FIGURES + SPECTRUM_FIGURES + SHARES)
+
+
+def band_runs(corner, bands, tunes):
+    """Every transistor run at the placed points: {(band, label): result}.
+
+    Labels: point_MHz and step_MHz for the points and the supply steps, push_NAME for the
+    perturbations, transfer_MHz for the shares and noise for the noise deck.
+    """
+    carrier = f"{CARRIER_MHZ:.0f}"
+    others = [target for target in PUSHING_TARGETS_MHZ if target != CARRIER_MHZ]
+    jobs = {}
+    for band in bands:
+        for target in PUSHING_TARGETS_MHZ:
+            jobs[band, f"both_{target:.0f}"] = (point_step_run, f"band{band}_step_{target:.0f}", band, tunes[band, target])
+    for band in bands:
+        for name in PERTURBATIONS:
+            jobs[band, f"push_{name}"] = (run_point, f"band{band}_push_{name}", band, tunes[band, CARRIER_MHZ], name)
+    for band in bands:
+        for target in others:
+            jobs[band, f"transfer_{target:.0f}"] = (transfer_run, f"band{band}_transfer_{target:.0f}", band, tunes[band, target])
+
+    # the longest runs go first; hyalo/ngspice.py holds how many run at once
+    with ThreadPoolExecutor(len(jobs) + len(bands)) as pool:
+        futures = {key: pool.submit(job[0], corner, *job[1:]) for key, job in jobs.items()}
+
+        # the noise deck's f0 is the measured carrier point
+        def noise(band):
+            return noise_run(corner, band, tunes[band, CARRIER_MHZ], futures[band, f"both_{carrier}"].result()[0]["mhz"])
+
+        for band in bands:
+            futures[band, "noise"] = pool.submit(noise, band)
+        runs = {key: future.result() for key, future in futures.items()}
+    for band in bands:
+        for target in PUSHING_TARGETS_MHZ:
+            runs[band, f"point_{target:.0f}"], runs[band, f"step_{target:.0f}"] = runs.pop((band, f"both_{target:.0f}"))
+    return runs
+
+
 def copy_error_pct(values):
     """Largest error of the lone copies' drain currents against the tail current, or half of it for a pair device."""
     tail = values["coil_current"]
@@ -308,36 +259,25 @@ def copy_error_pct(values):
                      abs(2 * values["id_pmos"] / tail - 1))
 
 
-def band_terms(corner, band, table):
+def band_terms(corner, band, tunes, runs):
     """Every term at 1 MHz for one band at 2.14 GHz, in dBc/Hz, with the quantities behind them."""
-    points = {tune: table[band, tune][0] for tune in TUNES}
-    tunes = {mhz: crossing_tune(points, mhz) for mhz in (CARRIER_MHZ - SPARE_MHZ, CARRIER_MHZ, CARRIER_MHZ + SPARE_MHZ)}
+    values = runs[band, "noise"]
+    k_supply = runs[band, f"step_{CARRIER_MHZ:.0f}"]["pushing"]
 
-    jobs = {f"tune_{mhz:.0f}": (tune, None) for mhz, tune in tunes.items()}
-    jobs.update({f"push_{name}": (tunes[CARRIER_MHZ], name) for name in PERTURBATIONS})
-    with ThreadPoolExecutor(2) as pool:
-        futures = {label: pool.submit(run_point, corner, f"band{band}_{label}", band, tune, perturbation)
-                   for label, (tune, perturbation) in jobs.items()}
-        supply_step = pool.submit(step_run, corner, f"band{band}_supply", band, tunes[CARRIER_MHZ])
-        runs = {label: future.result() for label, future in futures.items()}
-        k_supply = supply_step.result()["pushing"]
-
-    # steepest slope that the band can use, over 2125 to 2155 MHz
-    ordered = sorted(tunes.values())
-    mhz = [runs[f"tune_{key:.0f}"]["mhz"] for key in sorted(tunes, key=tunes.get)]
+    # steepest slope that the band uses over the receive band
+    ordered = [tunes[band, target] for target in PUSHING_TARGETS_MHZ]
+    mhz = [runs[band, f"point_{target:.0f}"]["mhz"] for target in PUSHING_TARGETS_MHZ]
     slopes = [(mhz[index + 1] - mhz[index]) / (ordered[index + 1] - ordered[index]) for index in range(2)]
     tuning_slope = max(slopes, key=abs) * 1e6
 
     # partial sensitivities of frequency to the pair's gates, the tail gate and the tail current
-    base = runs[f"tune_{CARRIER_MHZ:.0f}"]
+    base = runs[band, f"point_{CARRIER_MHZ:.0f}"]
     names = ["pair_gates", "tail_gate", "common"]
-    changes = [[runs[f"push_{perturbation}"][name] - base[name] for name in names] for perturbation in PERTURBATIONS]
-    shifts = [(runs[f"push_{perturbation}"]["mhz"] - base["mhz"]) * 1e6 for perturbation in PERTURBATIONS]
+    changes = [[runs[band, f"push_{perturbation}"][name] - base[name] for name in names] for perturbation in PERTURBATIONS]
+    shifts = [(runs[band, f"push_{perturbation}"]["mhz"] - base["mhz"]) * 1e6 for perturbation in PERTURBATIONS]
     k_pair, k_tail_gate, k_common = sensitivities(changes, shifts)
 
     # run-mode noise and the tank at the same point
-    folder, log = simulate(corner, f"band{band}_noise", noise_deck(corner, band, tunes[CARRIER_MHZ], base["mhz"] * 1e6))
-    values = figures(log, NOISE_FIGURES + SPECTRUM_FIGURES)
     for index, offset in enumerate(SPECTRUM):
         if not math.isclose(values[f"spectrum_offset_{index}"], offset, rel_tol=1e-5):
             raise MeasurementError(f"band {band}: the noise sweep's offset {index} is {values[f'spectrum_offset_{index}']:.6g} Hz")
@@ -373,7 +313,7 @@ def band_terms(corner, band, table):
     spectrum = {offset: at_offset(offset, lambda node: values[f"spectrum_{node}_{index}"])
                 for index, offset in enumerate(SPECTRUM)}
     details = {
-        "vtune_v": tunes[CARRIER_MHZ], "f0_mhz": base["mhz"], "amplitude_v": base["amplitude"], "rp_ohm": rp, "q": q,
+        "vtune_v": tunes[band, CARRIER_MHZ], "f0_mhz": base["mhz"], "amplitude_v": base["amplitude"], "rp_ohm": rp, "q": q,
         "noise_factor": noise_factor, "tuning_slope_mhz_per_v": tuning_slope / 1e6,
         "k_pair_gates_mhz_per_v": k_pair / 1e6, "k_tail_gate_mhz_per_v": k_tail_gate / 1e6,
         "k_tail_current_mhz_per_ma": k_common / 1e9, "k_supply_mhz_per_v": k_supply / 1e6, "tail_current_ma": values["coil_current"] * 1e3,
@@ -401,11 +341,11 @@ def compare(table, prediction):
     for band in BANDS:
         for tune in TUNES:
             print_figure(f"f_model_band{band}_{int(round(tune * 10)):02d}_mhz", prediction[band, tune][0])
-    errors = {band: 100 * (prediction[band, 0.6][0] / table[band, 0.6][0] - 1) for band in BANDS}
-    swing_errors = {band: 100 * (prediction[band, 0.6][1] / table[band, 0.6][3] - 1) for band in BANDS}
+    errors = {band: 100 * (prediction[band, VCAL][0] / table[band][0] - 1) for band in BANDS}
+    swing_errors = {band: 100 * (prediction[band, VCAL][1] / table[band][3] - 1) for band in BANDS}
     for band in BANDS:
-        print(f"band {band} at 0.6 V: model {prediction[band, 0.6][0]:.2f} MHz, {prediction[band, 0.6][1]:.3f} V; "
-              f"transistors {table[band, 0.6][0]:.2f} MHz, {table[band, 0.6][3]:.3f} V; "
+        print(f"band {band} at {VCAL} V: model {prediction[band, VCAL][0]:.2f} MHz, {prediction[band, VCAL][1]:.3f} V; "
+              f"transistors {table[band][0]:.2f} MHz, {table[band][3]:.3f} V; "
               f"error {errors[band]:+.3f} %, {swing_errors[band]:+.2f} %")
         print_figure(f"freq_error_band{band}_pct", errors[band])
     label, worst_error = worst({f"band {band}": abs(value) for band, value in errors.items()}, "max")
@@ -419,22 +359,43 @@ def compare(table, prediction):
     print_figure("model_spare_high_mhz", high)
 
 
+def print_pushing(bands, tunes, runs):
+    pushing = {}
+    for band in bands:
+        for target in PUSHING_TARGETS_MHZ:
+            found = runs[band, f"step_{target:.0f}"]
+            label = f"band{band}_{target:.0f}"
+            print(f"band {band} at vtune {tunes[band, target]:.3f} V: {found['before']:.2f} MHz, "
+                  f"{found['in_phase'] / 1e6:+.1f} MHz/V in phase, {found['quadrature'] / 1e6:+.1f} in quadrature, "
+                  f"drift {found['drift']:+.3f} MHz")
+            print_figure(f"f_{label}_mhz", found["before"])
+            print_figure(f"in_phase_{label}_mhz_per_v", found["in_phase"] / 1e6)
+            print_figure(f"quadrature_{label}_mhz_per_v", found["quadrature"] / 1e6)
+            print_figure(f"pushing_{label}_mhz_per_v", found["pushing"] / 1e6)
+            pushing[f"band {band} at {target:.0f} MHz"] = found["pushing"] / 1e6
+        for target in PUSHING_TARGETS_MHZ:
+            shares = runs[band, "noise" if target == CARRIER_MHZ else f"transfer_{target:.0f}"]
+            for name in SHARES:
+                print_figure(f"{name}_band{band}_{target:.0f}", shares[name])
+    print_figure("drift_mhz", max(abs(runs[band, f"step_{target:.0f}"]["drift"])
+                                  for band in bands for target in PUSHING_TARGETS_MHZ))
+    print_worst("supply_pushing_mhz_per_v", pushing, "max", "largest pushing at")
+
+
 def main():
     corner = Corner()
     cpu_start = children_cpu()
 
-    # table, one run for each vtune, all three at once, beside the model's own block simulations
-    with ThreadPoolExecutor(len(TUNES) + 1) as pool:
-        runs = {tune: pool.submit(run_table, corner, tune) for tune in TUNES}
-        modelled = pool.submit(predict, corner)
-        table = {(band, tune): value for tune, run in runs.items() for band, value in run.result().items()}
-        model, prediction = modelled.result()
+    # the transistor table at vcal beside the model's own block simulations
+    with ThreadPoolExecutor(1) as pool:
+        measured = pool.submit(run_table, corner, VCAL)
+        model, prediction = predict(corner)
+        table = measured.result()
     drift = max(abs(value[1]) for value in table.values())
     if not drift <= MAX_DRIFT_MHZ:
         raise MeasurementError(f"the table's frequency still moves {drift:.2f} MHz within a window")
     for band in BANDS:
-        for tune in TUNES:
-            print_figure(f"f_band{band}_{int(round(tune * 10)):02d}_mhz", table[band, tune][0])
+        print_figure(f"f_band{band}_{int(round(VCAL * 10)):02d}_mhz", table[band][0])
     print_figure("table_drift_mhz", drift)
     for bit in range(3):
         print_figure(f"bank_unit_bit{bit}_ff", model.unit_capacitance_ff(bit))
@@ -445,10 +406,27 @@ def main():
     print_figure("coil_q", -coil.imag / coil.real)
     compare(table, prediction)
 
-    # phase noise of each band the search can choose
+    # every band that the search can choose, at the vtunes that the model places
+    bands = candidate_bands({band: value[0] for band, value in table.items()}, prediction)
+    print("bands the search can choose: " + ", ".join(str(band) for band in bands))
+    tunes = place(prediction, bands)
+    for (band, target), tune in tunes.items():
+        print_figure(f"vtune_band{band}_{target:.0f}_v", tune)
+    runs = band_runs(corner, bands, tunes)
+    for band in bands:
+        for target in PUSHING_TARGETS_MHZ:
+            found = runs[band, f"point_{target:.0f}"]["mhz"]
+            print_figure(f"f_point_band{band}_{target:.0f}_mhz", found)
+            check_placement(f"band {band}'s point at {target:.0f} MHz", found, target)
+        for target in PUSHING_TARGETS_MHZ:
+            check_placement(f"band {band}'s supply step at {target:.0f} MHz", runs[band, f"step_{target:.0f}"]["before"], target)
+
+    print_pushing(bands, tunes, runs)
+
+    # phase noise of each band
     results = {}
-    for band in candidate_bands(table):
-        terms, details, spectrum = band_terms(corner, band, table)
+    for band in bands:
+        terms, details, spectrum = band_terms(corner, band, tunes, runs)
         total = power_sum(list(terms.values()))
         results[band] = (total, terms, details, spectrum)
         print(f"band {band}: " + ", ".join(f"{name} {value:.1f}" for name, value in terms.items())
@@ -469,6 +447,9 @@ def main():
             print_figure(f"spectrum_{index}_{name}_dbc", value)
         print_figure(f"spectrum_{index}_total_dbc", power_sum(list(terms.values())))
     print_figure("pn_1mhz_dbc", total)
+
+    print("cpu seconds by deck: " + ", ".join(f"{deck} {len(seconds)} runs {sum(seconds):.0f}"
+                                              for deck, seconds in sorted(ngspice.cpu_seconds.items())))
     print_figure("cpu_minutes", (children_cpu() - cpu_start) / 60)
 
 

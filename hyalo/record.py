@@ -8,16 +8,17 @@ import sys
 
 from hyalo import frequency
 from hyalo.decks import Corner
+from hyalo.design import BANDS, TUNES, VCAL
 from hyalo.measure import MeasurementError, print_figure
-from hyalo.search import VCAL, calibrate, count
+from hyalo.search import calibrate, count
 
 
 def main():
     corner = Corner()
     bands = {key: mhz for key, (mhz, _) in frequency.characterise(corner).solve_all().items()}
-    for band in frequency.BANDS:
-        print(f"band {band}: " + ", ".join(f"{bands[band, tune]:.1f}" for tune in frequency.TUNES)
-              + f" MHz at {', '.join(str(tune) for tune in frequency.TUNES)} V, count {count(bands[band, VCAL])}")
+    for band in BANDS:
+        print(f"band {band}: " + ", ".join(f"{bands[band, tune]:.1f}" for tune in TUNES)
+              + f" MHz at {', '.join(str(tune) for tune in TUNES)} V, count {count(bands[band, VCAL])}")
     band, trials, low, high = calibrate(bands)
     print("search: " + ", ".join(f"band {trial} counts {counted}" for trial, counted in trials))
     print_figure("band", band)

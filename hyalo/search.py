@@ -8,11 +8,10 @@ rounded down, and the logic may count one edge more.
 """
 import math
 
-CARRIER_MHZ = 2140.0
-VCAL = 0.6
+from hyalo.design import BITS, CARRIER_MHZ, TUNE_HIGH, TUNE_LOW, VCAL
+
 COUNT_MHZ = 13.0
 TARGET_WORD = 165
-BITS = 3
 
 
 def count(mhz):
@@ -53,4 +52,4 @@ def spares(low_mhz, high_mhz):
 def calibrate(bands_mhz):
     """Band, trials and spares of the search on {(band, vtune): MHz} at vtune 0.2, vcal and 1.0 V."""
     band, trials = search({band: mhz for (band, tune), mhz in bands_mhz.items() if tune == VCAL})
-    return (band, trials) + spares(bands_mhz[band, 0.2], bands_mhz[band, 1.0])
+    return (band, trials) + spares(bands_mhz[band, TUNE_LOW], bands_mhz[band, TUNE_HIGH])

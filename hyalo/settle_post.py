@@ -12,10 +12,10 @@ OPENING = 10e-9
 SETTLED = (150e-9, 164e-9)
 EARLIER = (120e-9, 134e-9)
 STARTS = ("1.0", "0.2")
-COLUMNS = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(vtune)", "v(en)", "v(xdut.vgn)", "v(xdut.tail_gate)",
-           "v(xdut.xcore.gate_v1)", "v(xdut.xcore.gate_n1)"]
-NODES = {"vgn": "v(xdut.vgn)", "tail_gate": "v(xdut.tail_gate)", "varactor_gate": "v(xdut.xcore.gate_v1)",
-         "pair_gate": "v(xdut.xcore.gate_n1)"}
+COLUMNS = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(vtune)", "v(en)", "v(xdut.xopen.vgn)", "v(xdut.xopen.tail_gate)",
+           "v(xdut.xopen.xcore.gate_v1)", "v(xdut.xopen.xcore.gate_n1)"]
+NODES = {"vgn": "v(xdut.xopen.vgn)", "tail_gate": "v(xdut.xopen.tail_gate)", "varactor_gate": "v(xdut.xopen.xcore.gate_v1)",
+         "pair_gate": "v(xdut.xopen.xcore.gate_n1)"}
 
 
 def mean_over(time, values, start, stop):

@@ -15,13 +15,18 @@ frequency between settled windows before and after the step. The integral is the
 in cycles, that the oscillator gains over the settled frequency after the step, which the
 varactor gates' 17 ns settling makes large enough to count at 1 MHz. The pushing is |H|.
 The filters' slow ramp after the step is left out; it adds about 1 MHz/V in quadrature.
+
+The step runs as bench/supply_step.sp and the shares of vdd and vtune on vvar as
+bench/supply_transfer.sp. Outside CI, bench/supply_sine.sp checks the step against a sine of
+20 mV at 1 MHz on vdd at one band and vtune.
 """
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from hyalo.decks import Corner, bit_levels, fixture, pwl, simulate
+from hyalo.decks import Corner, figures, simulate
+from hyalo.design import band_bits
 from hyalo.measure import MeasurementError, crossings, frequency, print_figure, read_wrdata
 
 DONE_AT = 90e-9
@@ -32,43 +37,6 @@ EDGE = 1e-9
 BEFORE = (110e-9, 140e-9)
 AFTER = (220e-9, 250e-9)
 MAX_DRIFT_MHZ = 0.1
-
-
-def supply_deck(corner, band, tune, supply, stop, output):
-    """A transient from calibrate mode into run mode at DONE_AT with vdd as given, writing the tank to output."""
-    extra = "\n".join([
-        "xnoise xdut.tank_p xdut.tank_n tank_noise delay=1n",
-        ".control",
-        "save v(xdut.tank_p) v(xdut.tank_n)",
-        f"tran 5p {stop:.6g} 0 5p",
-        "set wr_singlescale", "set wr_vecnames",
-        f"wrdata {output} v(xdut.tank_p) v(xdut.tank_n)",
-        ".endc", ".end"])
-    done = pwl([(0.0, 0.0), (DONE_AT, 0.0), (DONE_AT + 100e-12, corner.vdd)])
-    return fixture(corner, done, f"{tune:.6g}", bit_levels(band, corner.vdd), extra, supply=supply)
-
-
-def step_deck(corner, band, tune):
-    supply = pwl([(0.0, corner.vdd), (STEP_AT, corner.vdd), (STEP_AT + EDGE, corner.vdd + STEP_V)])
-    return supply_deck(corner, band, tune, supply, AFTER[1], "step.txt")
-
-
-def transfer_deck(corner, band, tune):
-    """Run mode at the operating point: vvar's share of vdd at 1 MHz and of vtune at 100 kHz (.ac)."""
-    extra = "\n".join([
-        ".control",
-        "op",
-        "alter vtune_src acmag = 0",
-        "ac lin 1 1e6 1e6",
-        "let share = real(v(xdut.vvar))",
-        "echo \"vvar_per_vdd = $&share\"",
-        "alter vdd acmag = 0",
-        "alter vtune_src acmag = 1",
-        "ac lin 1 1e5 1e5",
-        "let share = real(v(xdut.vvar) / v(vtune))",
-        "echo \"vvar_per_vtune = $&share\"",
-        ".endc", ".end"])
-    return fixture(corner, True, f"dc {tune:.6g} ac 1", bit_levels(band, corner.vdd), extra, supply=f"dc {corner.vdd} ac 1")
 
 
 def measure_step(time, differential, step_v, before=BEFORE, after=AFTER, step_at=STEP_AT, offset_hz=OFFSET_HZ):
@@ -100,14 +68,39 @@ def measure_step(time, differential, step_v, before=BEFORE, after=AFTER, step_at
     return found
 
 
-def step_run(corner, name, band, tune):
-    """Pushing by vdd in one band at one vtune, from its own transient; fails when a window has not settled."""
-    folder, _ = simulate(corner, name, step_deck(corner, band, tune), ["step.txt"])
-    data = read_wrdata(folder / "step.txt", ["v(xdut.tank_p)", "v(xdut.tank_n)"])
-    found = measure_step(data["time"], data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"], STEP_V)
+STEP_COLUMNS = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.xopen.xcore.gate_n1)", "v(xdut.xopen.xcore.gate_n2)",
+                "v(xdut.xopen.tail_gate)"]
+
+
+def step_record(corner, name, band, tune, delay=0.0):
+    """The transient of a supply step, with done, the step and the end all delay later."""
+    parameters = {"tune": tune, **band_bits(band), "done_at": DONE_AT + delay, "step_at": STEP_AT + delay,
+                  "step": STEP_V, "edge": EDGE, "stop": AFTER[1] + delay}
+    folder, _ = simulate(corner, name, "supply_step.sp", parameters, ["step.txt"])
+    return read_wrdata(folder / "step.txt", STEP_COLUMNS)
+
+
+def step_figures(name, data, delay=0.0):
+    """Pushing figures of a step record; fails when a window has not settled."""
+    windows = [(begin + delay, end + delay) for begin, end in (BEFORE, AFTER)]
+    found = measure_step(data["time"], data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"], STEP_V, *windows, STEP_AT + delay)
     if not abs(found["drift"]) <= MAX_DRIFT_MHZ:
         raise MeasurementError(f"{name}: frequency still moves {found['drift']:.3f} MHz within a window")
     return found
+
+
+def step_run(corner, name, band, tune):
+    """Pushing by vdd in one band at one vtune, from its own transient."""
+    return step_figures(name, step_record(corner, name, band, tune))
+
+
+SHARES = ["vvar_per_vdd", "vvar_per_vtune"]
+
+
+def transfer_run(corner, name, band, tune):
+    """vvar's share of vdd at 1 MHz and of vtune at 100 kHz in run mode (.ac)."""
+    _, log = simulate(corner, name, "supply_transfer.sp", {"tune": tune, **band_bits(band)})
+    return figures(log, SHARES)
 
 
 # a sine on vdd in run mode, to check the step against the pushing at 1 MHz itself
@@ -115,11 +108,6 @@ SINE_HZ = 1e6
 SINE_V = 0.02
 SINE_AT = 140e-9
 SINE_WINDOW = (SINE_AT + 0.5e-6, SINE_AT + 2.5e-6)
-
-
-def sine_deck(corner, band, tune):
-    supply = f"dc {corner.vdd} sin({corner.vdd} {SINE_V} {SINE_HZ:.6g} {SINE_AT:.6g})"
-    return supply_deck(corner, band, tune, supply, SINE_WINDOW[1], "sine.txt")
 
 
 def measure_sine(time, differential, amplitude, modulation_hz, start, window):
@@ -146,7 +134,9 @@ def measure_sine(time, differential, amplitude, modulation_hz, start, window):
 
 
 def sine_run(corner, name, band, tune):
-    folder, _ = simulate(corner, name, sine_deck(corner, band, tune), ["sine.txt"])
+    parameters = {"tune": tune, **band_bits(band), "done_at": DONE_AT, "sine_at": SINE_AT, "amplitude": SINE_V,
+                  "fm": SINE_HZ, "stop": SINE_WINDOW[1]}
+    folder, _ = simulate(corner, name, "supply_sine.sp", parameters, ["sine.txt"])
     data = read_wrdata(folder / "sine.txt", ["v(xdut.tank_p)", "v(xdut.tank_n)"])
     return measure_sine(data["time"], data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"], SINE_V, SINE_HZ, SINE_AT, SINE_WINDOW)
 

@@ -15,7 +15,7 @@ SETTLE = 30e-9
 GUARD = 0.2e-9
 TUNES = (0.2, 0.6, 1.0)
 BANDS = range(8)
-COLUMNS = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.xcore.common)", "v(xdut.tail_source)", "v(vtune)"]
+COLUMNS = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.xopen.xcore.common)", "v(xdut.xopen.tail_source)", "v(vtune)"]
 
 
 def operating_point(path):
@@ -47,7 +47,7 @@ def segments(data, tune):
     """Frequency, its drift between the window's halves, swing and least tail drain-source voltage per band."""
     time = data["time"]
     differential = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
-    drain_source = data["v(xdut.xcore.common)"] - data["v(xdut.tail_source)"]
+    drain_source = data["v(xdut.xopen.xcore.common)"] - data["v(xdut.xopen.tail_source)"]
     results = {}
     for band in BANDS:
         start, stop = window(band)
@@ -77,6 +77,8 @@ def main():
     megahertz = {key: value["frequency"] / 1e6 for key, value in results.items()}
     for band in BANDS:
         print(f"band {band}: " + ", ".join(f"{megahertz[band, tune]:.1f} MHz at {tune} V" for tune in TUNES))
+        for tune in TUNES:
+            print_figure(f"f_band{band}_{int(round(tune * 10)):02d}_mhz", megahertz[band, tune])
     print_figure("cover_low_mhz", min(megahertz.values()))
     print_figure("cover_high_mhz", max(megahertz.values()))
     # a set bit adds capacitance, so band + 1 lies below band

@@ -157,8 +157,8 @@ def write_tank_file(folder, tune, shifts, drifts, tune_error=None, stop=None):
     columns = {
         "v(xdut.tank_p)": 0.9 + swing / 2 * np.sin(phase),
         "v(xdut.tank_n)": 0.9 - swing / 2 * np.sin(phase),
-        "v(xdut.xcore.common)": tail_source + drain_source,
-        "v(xdut.tail_source)": tail_source,
+        "v(xdut.xopen.xcore.common)": tail_source + drain_source,
+        "v(xdut.xopen.tail_source)": tail_source,
         "v(vtune)": vtune,
     }
     return write_wrdata(folder / f"tank_{tune}.txt", time, columns)
@@ -323,12 +323,15 @@ def test_tank_log_missing(tank_nominal, tmp_path, monkeypatch, capsys):
 
 EN_RISE = 10e-9
 DONE_RISE = 1.4e-6
-REFERENCE = 1 / 26e6
-MSB_SET = 0.25e-6
-# msb kept, bit 1 cleared, bit 0 kept, as the search steps a reference cycle before each window
-BAND_STEPS = [(MSB_SET, 4), (MSB_SET + 10 * REFERENCE, 6), (MSB_SET + 20 * REFERENCE, 5)]
+# the deck's reference pulse, and the band pins 0.4 ns behind its edges
+REFERENCE_PERIOD = 38.46e-9
+REFERENCE_RISE = 100e-12
+BAND_DELAY = 0.4e-9
+# msb kept, bit 1 cleared, bit 0 kept
+BAND_CODES = [4, 6, 5]
 # divided clock in each trial's window, MHz
-DIVIDED = [535.0, 520.0, 527.5]
+DIVIDED = [535.0, 522.0, 527.5]
+DIVIDER_LEAD = 3e-9
 
 
 def square_corners(segments, transition=30e-12):
@@ -344,20 +347,52 @@ def square_corners(segments, transition=30e-12):
     return np.array(corners), np.array(levels)
 
 
-def window(trial):
-    opens = MSB_SET + (1 + 10 * trial) * REFERENCE
-    return opens, opens + 8 * REFERENCE
+def reference_edges(delay):
+    """Times at which the reference's edges cross the logic's level, from the first after en, for a pulse
+    delayed by delay."""
+    start = delay + calibrate_post.LOGIC_LEVEL * REFERENCE_RISE
+    first = math.floor((EN_RISE + 50e-12 - start) / REFERENCE_PERIOD) + 1
+    return start + (first + np.arange(40)) * REFERENCE_PERIOD
 
 
-def write_calibrate(folder, low, high, calibrated=2141.5, done=True, delay=0.0):
+def logic_window(edges, trial):
+    """The logic's window, from edge 7 + 10 n to edge 15 + 10 n after en."""
+    return edges[6 + 10 * trial], edges[14 + 10 * trial]
+
+
+def divider_edges(start, megahertz, stop):
+    period = 1e-6 / megahertz
+    return start + np.arange(int((stop - start) / period)) * period
+
+
+def divider_start(window, megahertz, anchor=None):
+    """First edge of a trial's divided clock, DIVIDER_LEAD before its window or in step with anchor."""
+    start = window[0] - DIVIDER_LEAD
+    if anchor is None:
+        return start
+    period = 1e-6 / megahertz
+    return anchor - math.ceil((anchor - start) / period) * period
+
+
+def write_calibrate(folder, low, high, calibrated=2141.5, done=True, delay=0.0, reference_delay=None,
+                    anchors=None, msb_edge=6):
+    """A calibrate record moved by delay, and its deck's reference moved by reference_delay (by default
+    the same); anchors puts a divider edge of a trial at a given time."""
+    if reference_delay is None:
+        reference_delay = delay
+    edges = reference_edges(reference_delay - delay)
+    anchors = anchors or {}
     lo_corners, lo_levels = square_corners([(EN_RISE + 1e-9, DONE_RISE, 2300.0), (DONE_RISE, 1.455e-6, calibrated),
                                             (1.455e-6, 1.525e-6, low), (1.525e-6, 1.59e-6, high)])
-    # the divided clock runs at each trial's rate from just before its window to just after
-    div_corners, div_levels = square_corners([(window(trial)[0] - 3e-9, window(trial)[1] + 3e-9, megahertz)
-                                              for trial, megahertz in enumerate(DIVIDED)])
+    segments = []
+    for trial, megahertz in enumerate(DIVIDED):
+        window = logic_window(edges, trial)
+        segments.append((divider_start(window, megahertz, anchors.get(trial)), window[1] + DIVIDER_LEAD, megahertz))
+    div_corners, div_levels = square_corners(segments)
     tune_corners = [0.0, 1.45e-6, 1.455e-6, 1.52e-6, 1.525e-6, 1.59e-6]
     tune_levels = [0.6, 0.6, 0.2, 0.2, 1.0, 1.0]
-    step_times = [EN_RISE, DONE_RISE, DONE_RISE + 10e-9] + [when for when, _ in BAND_STEPS]
+    band_steps = [(edges[msb_edge - 1 + 10 * trial] + BAND_DELAY, code) for trial, code in enumerate(BAND_CODES)]
+    step_times = [EN_RISE, DONE_RISE, DONE_RISE + 10e-9] + [when for when, _ in band_steps]
     steps = np.concatenate([[when, when + 100e-12] for when in step_times])
     time = written(np.concatenate([np.arange(0.0, 1.59e-6 + 1e-12, 1e-9), lo_corners, div_corners, tune_corners, steps]))
 
@@ -368,13 +403,16 @@ def write_calibrate(folder, low, high, calibrated=2141.5, done=True, delay=0.0):
         "v(vtune)": np.interp(time, tune_corners, tune_levels),
     }
     band = np.zeros_like(time, dtype=int)
-    for when, code in BAND_STEPS:
+    for when, code in band_steps:
         band = np.where(time >= when + 50e-12, code, band)
     for bit in range(3):
         columns[f"v(band{bit})"] = VDD * ((band >> bit) & 1)
     columns["i(vdd)"] = ramp(time, DONE_RISE + 10e-9, 100e-12, -3.5e-3, -3.0e-3)
-    columns["v(div_out)"] = np.interp(time, div_corners, div_levels)
+    columns["v(xlogic.div_clk_cell)"] = np.interp(time, div_corners, div_levels)
     write_wrdata(folder / "calibrate.txt", time + delay, columns)
+    (folder / "run.sp").write_text("calibrate\n"
+                                   f"vref ref_src 0 pulse 0 {{vdd}} {reference_delay * 1e9:.6f}n 100p 100p 19.13n 38.46n\n"
+                                   "rref ref_src ref_clk 50\n")
     return folder
 
 
@@ -393,9 +431,11 @@ def test_calibrate_figures(tmp_path, monkeypatch, capsys):
     assert found["lo_ok"] == 1
 
 
-def test_calibrate_windows_follow_en(tmp_path, monkeypatch, capsys):
-    # the same record 2.09 us later, as after a power-up wait, gives the same figures
-    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5, delay=2.09e-6), monkeypatch, capsys)
+# the same record 2.09 us later, as after a power-up wait, with the reference moved along and left in place
+@pytest.mark.parametrize("reference_delay", [2.09e-6, 0.0])
+def test_calibrate_windows_follow_en(tmp_path, monkeypatch, capsys, reference_delay):
+    folder = write_calibrate(tmp_path, 2068.0, 2226.5, delay=2.09e-6, reference_delay=reference_delay)
+    _, found = run(calibrate_post, folder, monkeypatch, capsys)
     assert found["cal_time_us"] == pytest.approx(1.39, abs=1e-5)
     assert found["band"] == 5
     assert found["f_cal_mhz"] == pytest.approx(2141.5, abs=0.01)
@@ -403,24 +443,72 @@ def test_calibrate_windows_follow_en(tmp_path, monkeypatch, capsys):
     assert found["f_low_mhz"] == pytest.approx(2068.0, abs=0.01)
     assert found["f_high_mhz"] == pytest.approx(2226.5, abs=0.01)
     assert [found[f"trial{trial}_band"] for trial in (1, 2, 3)] == [4, 6, 5]
+    assert [found[f"trial{trial}_count"] for trial in (1, 2, 3)] == [165, 161, 162]
 
 
 def test_calibrate_trials(tmp_path, monkeypatch, capsys):
     _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5), monkeypatch, capsys)
     assert [found[f"trial{trial}_band"] for trial in (1, 2, 3)] == [4, 6, 5]
-    for trial, megahertz in enumerate(DIVIDED, 1):
-        # eight reference cycles of the divided clock, edges every 1/f from 3 ns before the window
-        opens, closes = window(trial - 1)
-        edges = opens - 3e-9 + np.arange(1000) / (megahertz * 1e6)
-        expected = np.count_nonzero((edges >= opens) & (edges < closes))
-        assert found[f"trial{trial}_count"] == expected
-        assert abs(expected - megahertz * 1e6 * 8 * REFERENCE) < 1
+    edges = reference_edges(0.0)
+    # en at 10.05 ns, so the first edge is the reference's second and the first window opens at its eighth
+    assert logic_window(edges, 0)[0] == pytest.approx(75e-12 + 7 * REFERENCE_PERIOD)
+    for trial, megahertz in enumerate(DIVIDED):
+        opens, closes = logic_window(edges, trial)
+        divided = divider_edges(opens - DIVIDER_LEAD, megahertz, closes + DIVIDER_LEAD)
+        expected = np.count_nonzero((divided >= opens) & (divided < closes))
+        assert found[f"trial{trial + 1}_count"] == expected
+        assert abs(expected - megahertz * 1e6 * 8 * REFERENCE_PERIOD) < 1
+
+
+def msb_window(trial):
+    """The window that the msb's crossing plus whole periods of 26 MHz would give."""
+    msb = reference_edges(0.0)[5] + BAND_DELAY + 50e-12
+    opens = msb + (1 + 10 * trial) / 26e6
+    return opens, opens + 8 / 26e6
+
+
+# a divider edge 34 ps before the msb's window opens, inside the logic's, or 34 ps before it
+# closes, after the logic's has closed
+@pytest.mark.parametrize("end", [0, 1])
+def test_calibrate_windows_at_reference_edges(tmp_path, monkeypatch, capsys, end):
+    trial, megahertz = 1, DIVIDED[1]
+    anchor = msb_window(trial)[end] - 34e-12
+    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5, anchors={trial: anchor}), monkeypatch, capsys)
+
+    logic = logic_window(reference_edges(0.0), trial)
+    divided = divider_edges(divider_start(logic, megahertz, anchor), megahertz, logic[1] + DIVIDER_LEAD)
+    by_logic = np.count_nonzero((divided >= logic[0]) & (divided < logic[1]))
+    by_msb = np.count_nonzero((divided >= msb_window(trial)[0]) & (divided < msb_window(trial)[1]))
+    assert by_msb == by_logic + (1 if end else -1)
+    assert found[f"trial{trial + 1}_count"] == by_logic
+
+
+def test_calibrate_msb_out_of_step(tmp_path, monkeypatch, capsys):
+    write_calibrate(tmp_path, 2068.0, 2226.5, msb_edge=7)
+    with pytest.raises(MeasurementError, match="not in the reference cycle after edge 6"):
+        run(calibrate_post, tmp_path, monkeypatch, capsys)
 
 
 def test_calibrate_no_msb(tmp_path, monkeypatch, capsys):
     write_calibrate(tmp_path, 2068.0, 2226.5)
     zero_column(tmp_path / "calibrate.txt", "v(band2)")
     with pytest.raises(MeasurementError, match="msb is never set"):
+        run(calibrate_post, tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("deck, message", [
+    (None, "run.sp: no such file"),
+    ("calibrate\nvref ref_src 0 dc 0\n", "no pulse source vref"),
+    ("calibrate\nvref ref_src 0 pulse 0 {vdd} 10n 100p\n", "has 4 values, not 7"),
+    ("calibrate\nvref ref_src 0 pulse 0 {vdd} {delay} 100p 100p 19.13n 38.46n\n", "'{delay}' is not a number"),
+])
+def test_calibrate_reference_unreadable(tmp_path, monkeypatch, capsys, deck, message):
+    write_calibrate(tmp_path, 2068.0, 2226.5)
+    if deck is None:
+        (tmp_path / "run.sp").unlink()
+    else:
+        (tmp_path / "run.sp").write_text(deck)
+    with pytest.raises(MeasurementError, match=message):
         run(calibrate_post, tmp_path, monkeypatch, capsys)
 
 

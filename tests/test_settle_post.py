@@ -20,10 +20,10 @@ def write_start(folder, start, offset_mhz, stop=410e-9):
         "v(xdut.tank_n)": 0.6 - 0.4 * np.sin(phase),
         "v(vtune)": np.full_like(time, 0.6),
         "v(en)": ramp(time, EN_RISE, 100e-12, 0.0, VDD),
-        "v(xdut.vgn)": np.full_like(time, 0.91),
-        "v(xdut.tail_gate)": np.full_like(time, 0.44),
-        "v(xdut.xcore.gate_v1)": np.full_like(time, 1.2),
-        "v(xdut.xcore.gate_n1)": np.full_like(time, 0.91),
+        "v(xdut.xopen.vgn)": np.full_like(time, 0.91),
+        "v(xdut.xopen.tail_gate)": np.full_like(time, 0.44),
+        "v(xdut.xopen.xcore.gate_v1)": np.full_like(time, 1.2),
+        "v(xdut.xopen.xcore.gate_n1)": np.full_like(time, 0.91),
     }
     write_wrdata(folder / f"settle_{start}", time, columns)
 

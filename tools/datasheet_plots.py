@@ -37,10 +37,11 @@ def read_figures(log):
 def tuning(run, path):
     figure, axes = plt.subplots(1, 3, figsize=(8.0, 3.4), sharey=True)
     for axis, corner in zip(axes, CORNERS):
+        measured = read_figures(run / "spec" / "tank" / corner / "post.log")
         found = read_figures(run / "spec" / "model" / corner / "command.log")
         tunes = [int(tune) / 10 for tune in TUNES]
         for band in range(8):
-            line, = axis.plot(tunes, [found[f"f_band{band}_{tune}_mhz"] for tune in TUNES], "o-", markersize=3,
+            line, = axis.plot(tunes, [measured[f"f_band{band}_{tune}_mhz"] for tune in TUNES], "o-", markersize=3,
                               label=f"band {band}")
             axis.plot(tunes, [found[f"f_model_band{band}_{tune}_mhz"] for tune in TUNES], "--", color=line.get_color(),
                       linewidth=0.8)
@@ -80,7 +81,7 @@ def phase_noise(run, path):
 def calibration(run, path, corner="tt"):
     data = read_wrdata(run / "spec" / "calibrate" / corner / "calibrate.txt",
                        ["v(lo_p)", "v(done)", "v(en)", "v(vtune)", "v(band0)", "v(band1)", "v(band2)", "i(vdd)",
-                        "v(div_out)"])
+                        "v(xlogic.div_clk_cell)"])
     time = data["time"]
     vdd = VDD[corner]
     enabled = crossings(time, data["v(en)"], vdd / 2)[0]

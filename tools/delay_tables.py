@@ -2,7 +2,6 @@
 """Delays of sg13_lv inverters and TSPC divide-by-2 stages against width, generated in ngspice."""
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hyalo.measure import crossings, read_wrdata  # noqa: E402
+from hyalo import ngspice  # noqa: E402
+from hyalo.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 WIDTHS_UM = [0.5, 1.0, 2.0, 4.0, 8.0]
 PMOS_RATIO = 2.0
@@ -90,6 +90,8 @@ x5 d e vdd inv
 .control
 save v(b) v(c)
 tran 0.5p 5n
+set wr_singlescale
+set wr_vecnames
 wrdata {output} v(b) v(c)
 .endc
 .end
@@ -108,24 +110,16 @@ x5 r s vdd inv
 .control
 save v(clk) v(q)
 tran 0.5p {stop}
+set wr_singlescale
+set wr_vecnames
 wrdata {output} v(clk) v(q)
 .endc
 .end
 """
 
 
-def spiceinit(folder):
-    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set wr_vecnames", "set wr_singlescale"]
-    lines += [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode or "rror" in result.stdout + result.stderr:
-        sys.exit(f"ngspice failed on {name}:\n{result.stdout}{result.stderr}")
+    ngspice.run(folder, f"{name}.sp", text, [f"{name}.txt"])
     return read_wrdata(folder / f"{name}.txt")
 
 
@@ -187,13 +181,12 @@ def tspc_row(folder, corner, wn):
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/tables")
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
     lines = ["# inverters drive a like inverter; tspc stages clocked by a wn 4 um inverter drive a like stage's clock",
              f"# pmos width {PMOS_RATIO:g} x nmos, l {LENGTH_UM} um, fingers of at most {FINGER_UM:g} um",
              f"# toggle_max_ghz: highest of {', '.join(f'{f / 1e9:g}' for f in TOGGLE_CLOCKS_HZ)} GHz that divides by 2 (0: none)",
              "cell corner wn_um rise_ps fall_ps mean_ps toggle_max_ghz"]
-    # one ngspice process a row, rows in parallel
-    with ThreadPoolExecutor(max(1, min(8, os.cpu_count() or 1))) as pool:
+    # one ngspice process a row, rows in parallel up to hyalo/ngspice.py's limit
+    with ThreadPoolExecutor(ngspice.processes()) as pool:
         inverters = {(corner, wn): pool.submit(inverter_row, folder, corner, wn) for corner in CORNERS for wn in WIDTHS_UM}
         stages = {(corner, wn): pool.submit(tspc_row, folder, corner, wn) for corner in CORNERS for wn in WIDTHS_UM}
         for corner in CORNERS:
@@ -208,4 +201,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"delay_tables: {error}")

@@ -2,11 +2,14 @@
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, generated in ngspice."""
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from hyalo import ngspice  # noqa: E402
+from hyalo.measure import MeasurementError  # noqa: E402
 
 LENGTHS_UM = [0.13, 0.18, 0.25, 0.3, 0.5, 1.0]
 WIDTH_UM = 10.0
@@ -63,20 +66,8 @@ def noise_deck(device, section, temp, biases, output):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder):
-    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    (folder / f"{name}.txt").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode or "rror" in result.stdout + result.stderr:
-        sys.exit(f"ngspice failed on {name}:\n{result.stdout}{result.stderr}")
-    if not (folder / f"{name}.txt").is_file():
-        sys.exit(f"ngspice wrote no {name}.txt")
+    ngspice.run(folder, f"{name}.sp", text, [f"{name}.txt"])
     return np.loadtxt(folder / f"{name}.txt", ndmin=2)
 
 
@@ -139,7 +130,6 @@ def summarise(columns):
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/tables")
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
     keys = ["gmid", "vgs", "id_per_um_ua", "vdsat", "vth", "cgg_per_um_ff", "cjd_per_um_ff", "ft_ghz", "gm_gds", "gamma",
             "vn_1mhz_nv_um", "vn_10khz_nv_um"]
     lines = ["device corner l_um " + " ".join(keys)]
@@ -160,4 +150,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"gmid_tables: {error}")

@@ -10,9 +10,9 @@ DECK = ROOT / "tests/logic/cosim_smoke.sp"
 LOGIC = ROOT / "bench/band_select_logic.sp"
 LIBRARY = ROOT / "build/logic/band_select_cosim.so"
 SOURCES = [ROOT / "rtl/band_select.sv", ROOT / "rtl/band_select_cosim.sv"]
-RUNS = Path("/tmp/logic/cosim_smoke")
 
 # name, divided clock frequency, target word, expected band
+# neither word reads the same with its bits reversed, unlike the calibrate bench's 165
 CASES = [
     ("band7", 535e6, 163, 7),
     ("band0", 480e6, 160, 0),
@@ -21,14 +21,14 @@ CASES = [
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 TROUBLE = re.compile(r"error|failed|cannot open|not found|timestep too small|aborted", re.I)
+TIMEOUT = 600
 
 
 def with_root(text):
     return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
 
 
-def prepare(name, div_freq, target, pdk):
-    folder = RUNS / name
+def prepare(folder, div_freq, target, pdk):
     folder.mkdir(parents=True, exist_ok=True)
     models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice"
 
@@ -45,17 +45,19 @@ def prepare(name, div_freq, target, pdk):
     header = [
         lines[0],
         f".lib {models}/models/cornerMOSlv.lib mos_tt",
+        f".lib {models}/models/cornerCAP.lib cap_typ",
         f".include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         ".param vdd=1.2",
         ".options method=gear reltol=1e-4",
     ]
     (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
-    return folder
 
 
-def judge(name, expected, log, returncode):
+def judge(expected, log, returncode):
     problems = []
-    if returncode != 0:
+    if returncode is None:
+        problems.append(f"ngspice still running after {TIMEOUT} s")
+    elif returncode != 0:
         problems.append(f"ngspice exit {returncode}")
     problems += [line.strip() for line in log.split("\n") if TROUBLE.search(line)]
 
@@ -88,6 +90,10 @@ def judge(name, expected, log, returncode):
 
 
 def main():
+    if len(sys.argv) != 2:
+        print(f"usage: {sys.argv[0]} FOLDER")
+        return 2
+    runs = Path(sys.argv[1]).resolve()
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         print("FAIL: PDK_ROOT is not set")
@@ -100,25 +106,21 @@ def main():
         print(f"FAIL: {LIBRARY} is older than {', '.join(stale)}")
         return 1
 
-    # two cases at a time, one thread each
-    running = {}
-    for name, div_freq, target, expected in CASES:
-        folder = prepare(name, div_freq, target, pdk)
-        log = open(folder / "run.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        running[process.pid] = (name, expected, folder, log)
-
     failed = 0
-    for _ in range(len(running)):
-        pid, status, usage = os.wait4(-1, 0)
-        name, expected, folder, log = running[pid]
-        log.close()
-        returncode = os.waitstatus_to_exitcode(status)
-        figures, problems = judge(name, expected, (folder / "run.log").read_text(errors="replace"), returncode)
-        cpu = usage.ru_utime + usage.ru_stime
-        shown = " ".join(f"{key}={figures[key]:.4g}" for key in ("band", "done_edges", "done_cycles", "hold_edges") if key in figures)
+    for name, div_freq, target, expected in CASES:
+        folder = runs / name
+        prepare(folder, div_freq, target, pdk)
+        with open(folder / "run.log", "w") as log:
+            try:
+                returncode = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                            stderr=subprocess.STDOUT, timeout=TIMEOUT).returncode
+            except subprocess.TimeoutExpired:
+                returncode = None
+        figures, problems = judge(expected, (folder / "run.log").read_text(errors="replace"), returncode)
+        shown = " ".join(f"{key}={figures[key]:.4g}" for key in ("band", "done_edges", "done_cycles", "hold_edges")
+                         if key in figures)
         verdict = "FAIL" if problems else "PASS"
-        print(f"{verdict} {name}: {shown} cpu={cpu:.1f}s ({folder})")
+        print(f"{verdict} {name}: {shown} ({folder})")
         for problem in problems:
             print(f"    {problem}")
         failed += bool(problems)
