@@ -21,7 +21,7 @@ xdut vdd 0 en iref vtune vcal lo_p lo_n band band band hold div_en div_out done 
 xload lo_p lo_n 0 lo_load
 
 .control
-save v(xdut.xopen.tail_gate) v(xdut.xopen.xbias.vgn_filtered) v(xdut.xopen.vvar)
+save v(xdut.xopen.tail_gate) v(xdut.xopen.xbias.vgn_filtered) v(xdut.xopen.vvar) i(vdd)
 tran 1n 3u 0 1n uic
 let tail_gate = v(xdut.xopen.tail_gate)
 let vgn = v(xdut.xopen.xbias.vgn_filtered)
@@ -54,6 +54,10 @@ echo "vgn_ready_ns = $&vgn_ready_ns"
 echo "vvar_ready_ns = $&vvar_ready_ns"
 echo "late_change_mv = $&late_change_mv"
 echo "bias_ready_ns = $&bias_ready_ns"
+* supply current with en low, from the last 500 ns
+meas tran supply_current avg i(vdd) from=2.5u to=3u
+let disabled_current_ma = -1e3 * supply_current
+echo "disabled_current_ma = $&disabled_current_ma"
 shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from hyalo.design import CARRIER_MHZ
 from hyalo.measure import MeasurementError, count_edges, crossings, frequency, print_figure, read_wrdata
 
-CARRIER_MHZ = 2140.0
 # the charge pump's steps, from en's rise at 10 ns in the calibrate deck
 HOLD_END = 1.44e-6
 LOW_WINDOW = (1.48e-6, 1.508e-6)

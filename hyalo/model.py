@@ -51,9 +51,9 @@ from hyalo.design import BANDS, CARRIER_MHZ, SPARE_MHZ, TUNE_HIGH, TUNE_LOW, TUN
 from hyalo.measure import MeasurementError, amplitude, frequency, phasor, print_figure, print_worst, read_wrdata, worst
 from hyalo.phase_noise import BOLTZMANN, fm_term, leeson, power_sum, sensitivities
 from hyalo.search import calibrate, choosable
-from hyalo.supply import DONE_AT, SHARES, step_figures, step_record, transfer_run
+from hyalo.supply import DONE_AT, OFFSET_HZ, SHARES, step_figures, step_record, transfer_run
 
-OFFSET = 1e6
+OFFSET = OFFSET_HZ
 # offsets of the spectrum for the datasheet, two a decade; 1 MHz is the third
 SPECTRUM = (1e5, 10 ** 5.5, 1e6, 10 ** 6.5, 1e7)
 FM_NODES = ("tail_gate", "pair_gates", "varactor_gates", "vgn", "tail_device")

@@ -200,7 +200,10 @@ def cpu_table(runs, ci_times):
     body.append(["every bench that records its cpu", "", "", f"{total:.1f}"])
     if ci_times:
         times = figures_file(Path(ci_times))
-        body.append(["the whole `.ci/run`", "", "", f"{need(times, 'cpu_minutes', ci_times):.1f}"])
+        whole = need(times, "cpu_minutes", ci_times)
+        body.append(["set-up, builds, pytest, planted faults and the benches that record none", "", "", f"{whole - total:.1f}"])
+        body.append([f"the whole `.ci/run` ({need(times, 'wall_minutes', ci_times):.1f} min of wall time on 8 cores)", "", "",
+                     f"{whole:.1f}"])
     return md_table(["Bench", "Runs", "CPU min a run", "CPU min in all"], body)
 
 
@@ -245,12 +248,9 @@ def calibration_table(run):
         return ", ".join(cells)
 
     body = [["trials: band and count", *(trials(columns[corner], corner) for corner in CORNERS)]]
-    for label, name, unit in (("chosen band", "band", ""), ("frequency at vcal", "f_cal_mhz", " MHz"),
-                              ("enable to done", "cal_time_us", " us"), ("power after calibration", "power_mw", " mW")):
-        body.append([label, *(f"{number(need(columns[corner], name, corner))}{unit}" for corner in CORNERS)])
-    body.append(["spare below and above 2.14 GHz",
-                 *(f"{need(columns[corner], 'spare_low_mhz', corner):.1f}, {need(columns[corner], 'spare_high_mhz', corner):.1f} MHz"
-                   for corner in CORNERS)])
+    body.append(["chosen band", *(f"{need(columns[corner], 'band', corner):.0f}" for corner in CORNERS)])
+    body.append(["frequency at vcal after done",
+                 *(f"{need(columns[corner], 'f_cal_mhz', corner):.1f} MHz" for corner in CORNERS)])
     body.append(["model's search on its own bands: band, spares",
                  *(f"{need(models[corner], 'model_band', corner):.0f}: {need(models[corner], 'model_spare_low_mhz', corner):.1f}, "
                    f"{need(models[corner], 'model_spare_high_mhz', corner):.1f} MHz" for corner in CORNERS)])
@@ -273,7 +273,7 @@ def phase_noise_table(models):
     body = []
     for term, label in TERMS:
         body.append([label] + [f"{need(models[corner], f'pn_{term}_dbc', corner):.1f}" for corner in CORNERS])
-    body.append(["total"] + [f"{need(models[corner], 'pn_1mhz_dbc', corner):.1f}" for corner in CORNERS])
+    body.append(["total (row phase_noise)"] + [f"{need(models[corner], 'pn_1mhz_dbc', corner):.1f}" for corner in CORNERS])
     for name, label, digits in (("q", "tank's Q at the operating point", 3), ("noise_factor", "noise factor F", 3),
                                 ("k_tail_current_mhz_per_ma", "pushing by the tail current (MHz/mA)", 3),
                                 ("tuning_slope_mhz_per_v", "steepest tuning slope over the receive band (MHz/V)", 3),
@@ -321,8 +321,8 @@ def model_table(models):
         errors = {band: abs(found.get(f"freq_error_band{band}_pct", float("nan"))) for band in range(8)}
         return max(errors, key=errors.get)
 
-    body = [["frequency error at vcal, worst band (row model_agreement)"]
-            + [f"{need(models[corner], 'freq_error_pct', corner):.3f} % (band {worst_band(models[corner])})" for corner in CORNERS],
+    body = [["band of the largest frequency error at vcal (row model_agreement)"]
+            + [f"band {worst_band(models[corner])}" for corner in CORNERS],
             ["swing error at vcal, worst band"] + [f"{need(models[corner], 'swing_error_pct', corner):.2f} %" for corner in CORNERS],
             ["band 3 at vcal: model, transistors"]
             + [f"{need(models[corner], 'f_model_band3_06_mhz', corner):.1f}, {need(models[corner], 'f_band3_06_mhz', corner):.1f} MHz"
@@ -335,6 +335,13 @@ def model_table(models):
             ["bank unit, on less off (bit 0)"] + [f"{need(models[corner], 'bank_unit_bit0_ff', corner):.1f} fF" for corner in CORNERS],
             ["tank coil's Q at 2.14 GHz"] + [f"{need(models[corner], 'coil_q', corner):.2f}" for corner in CORNERS]]
     return rst_table((40, 20, 20, 20), ["Model figure (model bench)", *CORNERS], body)
+
+
+def currents_table(run):
+    disabled = {corner: figures(Path(run) / "spec" / "powerup" / corner) for corner in CORNERS}
+    body = [["supply current with en low, after power-up (powerup bench)"]
+            + [f"{need(disabled[corner], 'disabled_current_ma', corner):.2f} mA" for corner in CORNERS]]
+    return rst_table((40, 20, 20, 20), ["Supply (transistors)", *CORNERS], body)
 
 
 def write_rst(path, run_name, lines):
@@ -361,6 +368,7 @@ def main():
         rows = all_rows((hyalo_run, core_run))
         write_rst(ROOT / "doc/results.rst", run_name, results_rst(rows))
         write_rst(ROOT / "doc/tables/calibration.rst", run_name, calibration_table(hyalo_run))
+        write_rst(ROOT / "doc/tables/currents.rst", run_name, currents_table(hyalo_run))
         write_rst(ROOT / "doc/tables/layout.rst", run_name, layout_table(core_run, run_name))
         models = model_figures(hyalo_run)
         write_rst(ROOT / "doc/tables/phase_noise.rst", run_name, phase_noise_table(models))
