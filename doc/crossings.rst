@@ -1,19 +1,16 @@
 Crossings of the ranges
 =======================
 
-Each block's shortest bench, the settle bench, the model bench and the pushing bench were
-run once outside CI (``make crossings``, which uses ``tools/crossings.toml``) at four
-crossings of the specification's ranges that the three sign-off corners leave out, on the
-tree of the supply change (varactor gates on vvar). The op, startup, tailnoise, loopgain,
-tank, settle, model and pushing benches ran on the extracted core
-(``build/extracted/core_merged.spice``) with the other blocks as schematics. The startup,
-tank, settle, model and pushing benches were run again after the bypass of vvar grew from
-4 um to 32 um, and the op bench after it gained its vvar figure. The loopgain and tailnoise
-benches (an .ac and a .noise at the operating point, where the bypass carries no current)
-are from the first run. The lostab, holdsettle and blocks benches hold no part of the core
-or of the bias. Every figure below meets the limit of its row in the sign-off
-configuration. The model bench stopped at ff, 1.26 V, 85 C with slow passives, so that
-crossing has no phase-noise figure (see below). The calibrate bench was not run at these
+Each block's shortest bench, the settle bench and the model bench were run once outside CI
+(``make crossings``, which uses ``tools/crossings.toml``) at four crossings of the
+specification's ranges that the three sign-off corners leave out, on the tree of 80857d8
+(KLU in every deck without .noise, the model bench with the supply steps, 10 ps steps in the
+startup and settle runs). The op, startup, tailnoise, loopgain, tank, settle and model
+benches ran on the extracted core (``build/extracted/core_merged.spice``) with the other
+blocks as schematics. The lostab, holdsettle and blocks benches hold no part of the core or
+of the bias. Every figure below meets the limit of its row in the sign-off configuration.
+The model bench stopped at ff, 1.26 V, 85 C with slow passives, so that crossing has no
+phase-noise or pushing figure (see below). The calibrate bench was not run at these
 crossings.
 
 .. list-table::
@@ -53,7 +50,7 @@ crossings.
      - 0.15
      - 0.23
      - 0.10
-     - 0.21
+     - 0.22
    * - loop gain, least over the bands
      - 3.00
      - 3.44
@@ -66,9 +63,9 @@ crossings.
      - 9.8
    * - enable to full LO swing (ns)
      - 13.5
-     - 21.4
-     - 25.8
-     - 13.9
+     - 21.5
+     - 25.9
+     - 14.0
    * - LO inverter bias loop phase margin (deg)
      - 82
      - 78
@@ -80,20 +77,25 @@ crossings.
      - 83
      - 7
    * - frequency error when the first window opens (MHz)
-     - 0.13
-     - 0.09
-     - 0.18
      - 0.14
+     - 0.06
+     - 0.21
+     - 0.15
    * - phase noise at 1 MHz, model (dBc/Hz)
      - -114.7
      - -114.0
      - -114.6
      - stopped
    * - pushing by vdd at 1 MHz, largest (MHz/V)
-     - 24.8
-     - 19.0
+     - 24.7
+     - 19.4
      - 16.9
-     - 26.8
+     - stopped
+   * - model frequency error at vcal, worst band (%)
+     - 0.025
+     - 0.065
+     - 0.129
+     - stopped
    * - vvar below vdd in run mode (mV)
      - 1.7
      - 0.4
@@ -107,7 +109,7 @@ crossings.
 
 The least tail margin while oscillating (65 mV) and the slowest start-up (25.8 ns) are
 both at slow transistors with fast passives, where the lower rppd value of the replica's
-resistor puts the common source lowest (0.26 V). The band edges come closest to their
+resistor puts the common source lowest. The band edges come closest to their
 limits at the two crossings of transistors against passives: the lowest frequency is
 1979 MHz (at most 2000 MHz) at slow transistors with fast passives, where the MIM
 capacitors are smallest, and the highest is 2306 MHz (at least 2280 MHz) at fast
@@ -115,21 +117,23 @@ transistors with slow passives, where they are largest. The first run on the ext
 core gave 1990.5 MHz at the first of these, and the fixed capacitor was enlarged
 (``doc/notes.rst``). The phase noise is within 2.0 to 2.7 dB of -112 dBc/Hz at the three crossings that gave
 it, and the tail's own noise through the pushing is the largest term at each of them. The
-pushing by vdd is largest where the fast transistors leave most of the common-mode path
-uncancelled (26.8 MHz/V in band 1 at 2140 MHz with slow passives).
+pushing by vdd was largest at fast transistors with slow passives in the run before the
+supply steps moved into the model bench (26.8 MHz/V in band 1 at 2140 MHz, on the tree of
+ea22097); the model bench now stops there before its steps.
 
 At ff, 1.26 V, 85 C with slow passives the model bench stopped in its characterisation: a
 driven run of the core without its coil (1033 mV, vtune 0.6 V, 2.14 GHz, fundamental
 alone) moved 2.41 fF between its two windows, against the bench's own bound of 2.0 fF. The
 same run on the design before the supply change, with the same header, moved 2.31 fF, so
-the driven run's settling at the largest swing sets it, not vvar. The case stays open in
-``signoff/pending``.
+the driven run's settling at the largest swing sets it, not vvar. On the tree of 80857d8 the
+same run moved 2.41 fF again. The case stays open in ``signoff/pending``.
 
 Power-up and calibration
 ------------------------
 
 One calibration of the whole IP from a cold supply was run at the slow corner
-(``make powerup-calibrate``, ``bench/calibrate_powerup.sp``): vdd and iref rise over 100 ns
+(``make powerup-calibrate``, ``bench/calibrate_powerup.sp``) on the tree of ea22097, before
+the run-time changes: vdd and iref rise over 100 ns
 and en rises at 2.1 us, 2 us after vdd has settled, so every bias filter has only the time
 that the ports allow. The trials counted 159 (band 4), 166 (band 2) and 162 (band 3), the
 same counts as the calibrate bench from a settled bias at that corner, and band 2 was
@@ -139,8 +143,8 @@ after en.
 Pushing from a step against a sine
 ----------------------------------
 
-The pushing bench's step was checked against a sine of 20 mV at 1 MHz on vdd at two
-points (``make pushing-sine``). The sine's response is fitted over two periods, from
+The supply step, then in the pushing bench, was checked against a sine of 20 mV at 1 MHz on
+vdd at two points (``make pushing-sine``, on the tree of ea22097). The sine's response is fitted over two periods, from
 0.5 us after it starts.
 
 .. list-table::

@@ -64,7 +64,7 @@ it includes.
      - The phase-noise budget was 3 dB optimistic.
      - minor
      - Budget corrected to -124 to -121 dBc/Hz.
-     - row ``phase_noise`` (model, not built yet, listed as open)
+     - row ``phase_noise`` (model bench at every corner)
    * - R8
      - Loop gain had little margin at ss, 1.14 V, 85 C.
      - minor
@@ -101,7 +101,7 @@ A second reading of the plan found three more cases.
      - The model must add FM terms: .noise near 1 MHz on the varactor gates, the pair
        gates and the tail current, times the simulated sensitivity of frequency to
        each, at the steepest Vtune.
-     - row ``phase_noise`` (model not built yet, listed as open)
+     - row ``phase_noise``, whose model bench adds an FM term for each of these nodes
    * - R11
      - The plan bounded no capacitance on vtune. A 1 nF loop filter left at 1.0 V does
        not settle through the hold switch before the first count window, so the MSB
@@ -118,7 +118,8 @@ A second reading of the plan found three more cases.
      - serious
      - An analog configuration for the drawn core runs the tank, loopgain, tailnoise
        and model benches on its extracted netlist with the lumped coils.
-     - open item ``core-layout``
+     - ``signoff/core.toml`` (DRC, LVS, extraction and the loop gain on the drawn core), and
+       ``signoff/hyalo.toml``, which simulates the extracted core in every core bench
 
 Review of the first landed circuit
 ----------------------------------
@@ -149,8 +150,7 @@ cases were found.
        gates, so that no switch sits in series with the tail gate. The pair's gate resistors
        drop to 3 kohm and the varactor gate resistors to 2.5 kohm, the varactors shrink to
        200 um2 a side. The tail stays at L 0.3 um (R4).
-     - ``model`` bench at every corner (row ``phase_noise``, -113.3 dBc/Hz at worst, slow,
-       in the CI run of this revision)
+     - ``model`` bench at every corner (row ``phase_noise``)
    * - R14
      - The frequency depends on the last 600 ns. The varactor gates (20 kohm, about 7.5 pF)
        settle with 150 ns, so band 4 at vtune 0.6 V read 2108 MHz after enable against
@@ -256,7 +256,7 @@ beyond its rows. Two serious findings concern the supply and are repaired here.
        2 Mohm and filters with 25 pF. Above the filter's corner the varactors' coupling
        capacitors put about a quarter of vdd's variation on vvar, which cancels most of
        the pushing through the tank's common mode.
-     - ``pushing`` bench at every corner (rows ``supply_pushing``, ``pushing_settled``);
+     - the model bench's supply steps at every corner (rows ``supply_pushing``, ``pushing_settled``);
        the model's supply term in ``phase_noise``
    * - R23
      - A filtered varactor bias that charges only through its resistor after power-up
@@ -294,7 +294,7 @@ form of the change had 6 pF from vvar to vdd beside 14 pF to vss, meant as a fra
      - serious
      - The capacitor to vdd is removed and vvar has 25 pF to vss alone. The coupling
        capacitors now set the fraction, 0.24 to 0.26 at 1 MHz.
-     - row ``supply_pushing``; the ``pushing`` bench prints vvar's share of vdd at each point
+     - row ``supply_pushing``; the model bench prints vvar's share of vdd at each step's point
    * - R34
      - No fixed fraction reaches the plan's 30 MHz/V at every corner. With vvar held, the
        pushing through the common mode is +33 to +83 MHz/V and the varactors' sensitivity to
@@ -311,7 +311,7 @@ form of the change had 6 pF from vvar to vdd beside 14 pF to vss, meant as a fra
      - minor
      - The README and datasheet state the tuning gain's step with its corner. A PLL whose
        bandwidth lies well above the filter's corner tracks it as a slow disturbance.
-     - the ``pushing`` bench prints vvar's share of vtune at 100 kHz at each point
+     - the model bench prints vvar's share of vtune at 100 kHz at each step's point
    * - R36
      - The bias_ready row checks vvar with done low, when the bypass ties it to vdd. In run
        mode at fast and 85 C the varactor gates' leakage holds vvar 2.7 to 4.7 mV below vdd,
@@ -334,3 +334,100 @@ the LO drivers settle within 20 ns, so the step includes them, and vgn and the t
 move by 2 to 3 % of it), and vvar's settling through the bypass (12 to 26 ns). The
 reviewer did not run the calibrate, settle, startup and powerup benches, mismatch, the
 crossings or the 1 MHz sine, and did not check the layout.
+
+Review of the run time and the benches
+--------------------------------------
+
+The built design's CI and its benches were read and timed beyond their rows. One serious
+finding concerns CI on a small machine; the smaller ones concern benches, measurement code
+and documents. Each is repaired here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - ``.ci/run`` used about 271 CPU minutes (322 after the supply change) and up to 11
+       ngspice processes on 8 cores, because the model bench started up to five of its
+       own. On 2 cores that is at least 135 minutes against CI's 120-minute limit, and with
+       other work on the machine the calibrate and tank runs passed their 30-minute
+       time-outs, which count wall time.
+     - serious
+     - The model bench keeps one transistor table at vcal, places its points from its own
+       prediction, takes the supply pushing from the same runs (the pushing bench is gone)
+       and starts no more ngspice processes than the cores it may use, at most four. Every
+       deck without ``.noise`` uses KLU. The startup and settle runs take 10 ps steps, the
+       startup run and the varactor points are shorter, the loop gain's ``.ac`` has 121
+       points, and ``make test`` builds the gm/ID table alone. Each deck prints its CPU
+       time, and the README keeps the table.
+     - ``.ci/run`` on a clean clone with an empty HOME printed 164.7 CPU minutes and 24 min
+       0 s of wall time on 8 cores for 80857d8, and 162.2 CPU minutes and 23 min 42 s for
+       07bccc4 (SIGNOFF PASS on both configurations each time); the README's run-time table
+       is generated from the second
+   * - R38
+     - ``make`` and ``make test`` failed on a fresh clone: the extraction needed
+       ``build/venv``, which only ``.ci/run`` made.
+     - minor
+     - Both set themselves up (the venv over KLayout's python with the packages, the logic,
+       the layout and the extraction), and ``.ci/run`` calls ``make test``.
+     - ``make`` on a fresh clone of 07bccc4 with an empty HOME (exit 0 in 10 min 2 s);
+       ``make test`` in every ``.ci/run`` on a clean clone
+   * - R39
+     - The calibrate post script placed its count windows from the msb pin plus whole
+       reference periods, and printed 166 at slow where the logic counted 167.
+     - minor
+     - It counts the logic's own divided clock, behind its input buffer, between the
+       reference's crossings of the bridges' threshold, numbered from en as the RTL does.
+     - tests of both placements on synthetic records whose counts differ by one; the
+       calibrate bench's trial counts
+   * - R40
+     - Three decks included the kit's standard cells by an absolute path, ``ccal`` sat
+       ahead of the vcal source's 20 ohm in two decks, and the lostab bench biased the LO
+       buffer at 0.87 mA against the IP's 0.65 mA.
+     - minor
+     - The decks take the cells from signoff, ``ccal`` sits on vcal, and lostab biases the
+       buffer from the bias block as the IP does.
+     - rows ``lo_stability``, ``settling``, ``function``
+   * - R41
+     - ``model.candidate_bands`` dropped a band that the search can choose but that lacks
+       15 MHz of spare, with no message.
+     - minor
+     - The band is printed and the model bench fails.
+     - a pytest test of the case
+   * - R42
+     - Three files in ``tests/logic`` ran in no target, and the d_cosim smoke runner wrote
+       to a fixed folder under /tmp.
+     - minor
+     - The Icarus testbench, whose one-count tolerance passes the planted compare fault,
+       is removed; the smoke test runs under pytest in its own folder (``make
+       cosim-smoke``).
+     - pytest
+   * - R43
+     - Numbers given twice had drifted (the tail source capacitor in the README, the
+       varactor in the notes, this review's "not built yet").
+     - minor
+     - Design values stand in the netlists alone, and measured figures in the datasheet's
+       tables, which ``tools/datasheet_tables.py`` generates with the README's results and
+       run-time tables from one run.
+     - reading
+   * - R44
+     - The model wrote its decks as Python strings and made its coil-less top by deleting
+       a line of ``circuit/hyalo.sp``; five ngspice runners differed in how they loaded
+       the models and detected failure.
+     - minor
+     - The decks are plain files in ``bench/``, the coil-less top is
+       ``circuit/hyalo_open.sp``, and one runner (``hyalo/ngspice.py``) serves the model and
+       the tools. 118 of the model's 136 figures at tt were unchanged to the last printed
+       digit, the rest moved by at most 0.0002 % of the frequency.
+     - ``doc/notes.rst``, Model decks as files
+   * - R45
+     - ``bench/tank_noise.sp`` started its PWL with two points at t = 0, and ngspice warned
+       at each of the tank bench's transients.
+     - minor
+     - ``tools/tank_noise.py`` starts the source at its delay alone.
+     - the tank bench's logs

@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met during design, with its cause and fix. Figures are from
-``signoff sim`` runs on the schematic.
+Each entry is a failure met during design, with its cause and the fix made at the time.
+Figures are from ``signoff sim`` runs on the schematic unless an entry names another run.
+Sizes and values given here are those of the fix when it was made; the netlists in
+``circuit/`` hold the present ones.
 
 Core stack at the slow corner
 -----------------------------
@@ -18,8 +20,9 @@ Varactor span under swing
 With 120 um2 of varactor a side and 3 pF coupling, the tank tuned by 87 fF
 differential from vtune 0.2 to 1.0 V, against 224 fF needed for 130 MHz near
 2.14 GHz. The cause is the swing on the varactor gate, which averages the C-V curve
-over about 0.8 V. The varactor is now 300 um2 a side (W 600 um, L 0.5 um) with
-6.9 pF coupling.
+over about 0.8 V. The varactor was enlarged to 300 um2 a side (W 600 um, L 0.5 um)
+with 6.9 pF coupling, and later cut back for the bias nodes' noise (Phase noise from the
+bias nodes). Its present size is that of ``circuit/core.sp``.
 
 Fold-back at the top of vtune
 -----------------------------
@@ -160,8 +163,8 @@ Settling after start-up and after a vtune step
 The model's first table stepped vtune by 0.4 V within one transient, and the
 frequency still moved 1 MHz over a 14 ns window 40 ns after each step: the varactor
 gates settle with about 16 ns, and a 0.4 V step couples about 0.12 V onto them. The
-tables now run one transient for each vtune and step only the bank, which settles in
-30 ns. At the slow corner the frequency also moved 0.7 MHz within the first window,
+tables were then run as one transient for each vtune, stepping only the bank, which settles
+in 30 ns (the model bench now keeps the one at vcal). At the slow corner the frequency also moved 0.7 MHz within the first window,
 60 ns after start-up: the pair's gates shift as the swing builds and vgn recovers with
 about 25 ns. The first window now opens 110 ns after start-up, and the model's single
 points are measured from 90 to 120 ns. With the replica at 100 uA, vgn recovered from
@@ -313,8 +316,8 @@ same point with vvar held read 2110.8 MHz (tt, band 3, vtune 0.46 V). When the s
 builds up, the varactor gates' mean charge changes, and with vvar filtered that charge
 lands on vvar's capacitor (about 20 mV) and leaves it only through 2 Mohm, over about
 75 us. In the IP the VCO starts in calibrate mode, with vvar tied to vdd by its bypass,
-so the pushing bench and the model's supply run start in calibrate mode and raise done
-at 90 ns, before their windows.
+so the supply steps start in calibrate mode and raise done after their first settled
+window.
 
 Varactor bias bypass
 --------------------
@@ -337,3 +340,68 @@ through their coupling capacitors, and the gates return through 2.5 kohm with ab
 That settling is fast against 1 us but not negligible: it is a high-pass share that at
 1 MHz lies in quadrature. The bench now adds the quadrature that it takes from the phase
 that the oscillator loses while the gates settle, which gives 14.5 MHz/V at the same point.
+
+CI over its time budget
+-----------------------
+
+``.ci/run`` used 322 CPU minutes and 43 minutes of wall time on 8 cores, against 180 and
+30, so on a machine with 2 cores it would pass the 120-minute limit, and a bench's time-out
+counts wall time. The model bench ran three transistor tables, a second table and a supply
+step of its own in the pushing bench, and five ngspice processes beside signoff's. Fixes:
+one model bench with one table at vcal, its points placed from its own prediction and its
+noise points read from the supply steps' calibrate-mode starts; ngspice's KLU solver in
+every deck without ``.noise``; shorter startup and varactor runs where the benches show the
+settling; 10 ps steps in the startup and settle runs, whose figures are a time and a
+difference of frequencies; 121 points in the loop gain's ``.ac``; and the delay table out
+of ``make test``.
+
+- KLU gave the same waveforms as the default solver (a model point's frequency equal to
+  1e-11, a 200 ns cut of the calibrate deck with d_cosim equal within 1e-5 V in every
+  saved column) in 0.5 to 0.9 of the time. ngspice refuses ``.noise`` with it ("Noise
+  simulation is not (yet) supported"), so tailnoise, biasnoise and the model's noise deck
+  keep the default solver. KLU prints a singular-matrix warning at the first operating
+  point of a transient, and gmin stepping then converges.
+- A looser reltol saved 2 % on a model point with KLU, but the calibrate deck still needs
+  its 1e-3 (1134 s at 1e-4 against 658 s). vntol 1e-5 and abstol 1e-10 saved nothing on it.
+- The settle bench at 10 ps took 264 s at tt against 340 s at 5 ps, and its figure moved
+  from 0.186 to 0.169 MHz at tt and from 0.101 to 0.139 MHz at slow (limit 3 MHz). The
+  startup bench at 10 ps read 17.48 ns against 17.40 ns at tt and -20 C.
+- Stepping vtune through the varactor bench's nine points in one transient saved nothing:
+  a 0.1 V step disturbs the capacitance by 0.62 % against 0.18 % from the operating point,
+  and both settle with about 17 ns. Each point now settles for 50 ns, which keeps
+  ``c_drift_pct`` under 0.005 %.
+- The loop gain's ``.ac`` at 121 points gave the same loop gain to four digits as at 401.
+
+Model decks as files
+--------------------
+
+Moving the model's decks into ``bench/`` met four ngspice traps. In a control section
+``$&vdd`` read the current plot's ``v(vdd)``, zero in an ``.ac``, rather than the parameter,
+so the bank deck set every bit to 0 V until its level took another name. ``wrdata
+bit$bit.txt`` reads ``$bit.txt`` as the variable's name and needs ``{$bit}``. ``$&``
+substitutes six significant digits, which rounds the noise deck's f0 to 10 kHz and moved
+its tail density at twice f0 by 2e-6 of itself. Runs that share a folder could read a
+half-written ``.spiceinit``, which the runner now replaces in one step. With the decks as
+files, 118 of the model's 136 figures at tt equalled the last CI run's to the last printed
+digit (the phase noise and every term among them). The frequency errors moved by at most
+0.0002 % of the frequency, four model frequencies by 0.01 MHz and the model's spares by
+0.002 MHz (a run at tt outside CI, before the bench's other changes).
+
+Calibrate bench after the review
+--------------------------------
+
+With ``ccal`` moved after the 20 ohm onto vcal, where it filters, the hold switch kicks vcal
+by about 36 mV at hold, which recovers through 20 ohm and 1.1 nF in about 22 ns. vtune was
+2.9 mV off 63 ns after hold at tt, against 0.1 mV before, so the settle bench's figure
+grew at every corner (0.171 to 0.186 MHz at tt), and the divided clock's phase moved by
+about 26 ps, which changed one trial count by one in several calibrate runs. The chosen
+bands did not change.
+
+The calibrate post script first placed its count windows from the msb pin's crossing plus
+whole reference periods, and printed 166 at slow where the logic counted 167. Placed on
+the reference's edges it still printed 166: the divided clock reaches the logic through a
+buffer and the bridge's 0.75 vdd threshold about 0.2 ns after div_out's half level, while
+the reference reaches it 25 ps after its own. The bench now saves the logic's own divided
+clock behind that buffer, and the script counts it at 0.75 vdd between the reference's
+crossings of 0.75 vdd, numbered from en as the logic numbers them.
+

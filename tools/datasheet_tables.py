@@ -118,7 +118,7 @@ def all_rows(runs):
     found = []
     for config, run in zip(CONFIGS, runs):
         values = values_of(run)
-        found += [row_cells(row, values.get(row["name"], {})) for row in rows_of(config)]
+        found += [dict(row_cells(row, values.get(row["name"], {})), config=config) for row in rows_of(config)]
     return found
 
 
@@ -140,7 +140,9 @@ def results_rst(rows):
 
 
 def results_md(rows):
-    body = [[row["name"], row["limit"], *row["corners"], f"`{row['bench']}`", row["status"]] for row in rows]
+    body = [[row["name"], row["limit"], *row["corners"],
+             f"`{row['bench']}`" + ("" if row["config"] == CONFIGS[0] else f" (`{row['config']}`)"), row["status"]]
+            for row in rows]
     return md_table(["Row", "Limit", "tt", "slow", "fast", "Bench", "Status"], body)
 
 
@@ -153,11 +155,21 @@ def analysis_of(bench):
     module = re.search(r"python3 -m ([\w.]+)", bench["command"])
     if module:
         tree = ast.parse((ROOT / (module[1].replace(".", "/") + ".py")).read_text())
-        return ast.get_docstring(tree).splitlines()[0].split(":", 1)[-1].strip().rstrip(".")
+        paragraph = " ".join(ast.get_docstring(tree).split("\n\n")[0].split())
+        return paragraph.split(". ")[0].rstrip(".")
     target = re.search(r"make -s ([\w-]+)", bench["command"])
     if not target:
         raise Missing(f"bench {bench['name']}: cannot tell what it runs")
-    return f"make target {target[1]}"
+    # the comment above the make target, past the lines that set its variables
+    lines = (ROOT / "Makefile").read_text().splitlines()
+    index = next((number for number, line in enumerate(lines) if line.startswith(f"{target[1]}:")), None)
+    if index is None:
+        raise Missing(f"Makefile has no target {target[1]}")
+    while index > 0 and not lines[index - 1].startswith("#"):
+        index -= 1
+        if not lines[index].strip():
+            raise Missing(f"Makefile's target {target[1]} has no comment")
+    return lines[index - 1].lstrip("# ")
 
 
 def bench_index():
