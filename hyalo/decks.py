@@ -61,6 +61,23 @@ def simulate(corner, name, deck, parameters=None, outputs=()):
     return folder, log
 
 
+def log_figures(path, lenient=False):
+    """Every 'name = number' line of a log file; a line that reads so but holds no number fails, unless lenient."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                if not lenient:
+                    raise MeasurementError(f"{path}: unparsed figure line: {line.strip()}") from None
+    return found
+
+
 def figures(log, names):
     found = {}
     for line in log.splitlines():

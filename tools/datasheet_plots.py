@@ -11,8 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from hyalo.decks import FIGURE  # noqa: E402
-from hyalo.measure import crossings, read_wrdata  # noqa: E402
+from hyalo.decks import log_figures  # noqa: E402
+from hyalo.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 TUNES = ("02", "06", "10")
@@ -21,17 +21,10 @@ VDD = {"tt": 1.2, "slow": 1.14, "fast": 1.26}
 
 
 def read_figures(log):
-    if not log.is_file():
-        raise SystemExit(f"{log}: missing")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise SystemExit(f"{log}: unparsed figure line: {line.strip()}") from None
-    return found
+    try:
+        return log_figures(log)
+    except MeasurementError as error:
+        raise SystemExit(str(error)) from None
 
 
 def tuning(run, path):

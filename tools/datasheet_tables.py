@@ -16,7 +16,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from hyalo.decks import FIGURE  # noqa: E402
+from hyalo.decks import FIGURE, log_figures  # noqa: E402
+from hyalo.measure import MeasurementError  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 CONFIGS = ("signoff/hyalo.toml", "signoff/core.toml")
@@ -60,14 +61,11 @@ def figures(folder):
     if not logs:
         raise Missing(f"{folder}: no log")
     for log in logs:
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if match:
-                try:
-                    found[match[1]] = float(match[2])
-                except ValueError:
-                    if log.name != "run.log":
-                        raise Missing(f"{log}: unparsed figure line: {line.strip()}") from None
+        # an ngspice log holds lines of its own that read like figures
+        try:
+            found.update(log_figures(log, lenient=log.name == "run.log"))
+        except MeasurementError as error:
+            raise Missing(str(error)) from None
     return found
 
 
