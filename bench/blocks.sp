@@ -29,7 +29,8 @@ vdiv_cmd div_cmd 0 pwl(0 0 2n 0 2.1n {vdd} 22n {vdd} 22.1n 0)
 xdiv_en div_en div_cmd vdd 0 sg13g2_buf_1
 
 xbuf vdd_buf 0 tank_p tank_n out_p out_n bias en en_n buffer
-xlo vdd_lo 0 out_p out_n lo_p lo_n lo_driver
+* lo drivers not parked, as in the specification's mode
+xlo vdd_lo 0 out_p out_n lo_p lo_n 0 lo_driver
 xdiv vdd_div 0 lo_p div_en div_out div4
 xdiv_load div_load div_out vdd 0 sg13g2_buf_1
 

@@ -25,9 +25,10 @@ xdiv_en div_en div_cmd vdd 0 sg13g2_buf_1
 
 xbuf vdd 0 tank_p tank_n out_p out_n iref en en_n buffer
 
-* p branch opened between its feedback resistor and the gate net, n branch closed
-xside_p vdd 0 out_p lo_p gate ret lo_branch
-xside_n vdd 0 out_n lo_n gate_n gate_n lo_branch
+* p branch opened between its feedback resistor and the gate net, n branch closed; not parked,
+* as in the specification's mode
+xside_p vdd 0 out_p lo_p gate ret 0 lo_branch
+xside_n vdd 0 out_n lo_n gate_n gate_n 0 lo_branch
 vinj gate ret dc 0 ac 1
 iinj 0 ret dc 0 ac 0
 

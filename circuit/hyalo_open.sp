@@ -1,7 +1,8 @@
 * analog top level without its tank coil, which circuit/hyalo.sp adds across tank_p and tank_n;
 * the model drives the tank nodes of this one directly
 
-.subckt hyalo_open vdd vss en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done tank_p tank_n
+.subckt hyalo_open vdd vss en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done quad lo_i_p lo_i_n
++ lo_q_p lo_q_n tank_p tank_n
 
 * bank drive, true from the logic's cell outputs and complement here
 * inv_1 per bit, each drives two rppd pull resistors per unit
@@ -12,11 +13,17 @@ xbankn2 bankn2 band2 vdd vss sg13g2_inv_1
 * enable complement for the buffer switch and the pair's gate clamps
 xen_n en_n en vdd vss sg13g2_inv_1
 
+* quadrature mode: the divider runs while quad and en are high, and lo_p and lo_n park once
+* calibration is done, because in that mode only the divide-by-4 uses them
+xrun run quad en vdd vss sg13g2_and2_1
+xpark park quad done vdd vss sg13g2_and2_1
+
 xbias vdd vss iref en done tail_gate vgn vvar bias
 xcore vdd vss tank_p tank_n vtune band0 band1 band2 bankn0 bankn1 bankn2 vgn en_n tail_gate tail_source vvar core
 xdegen tail_source vss vss tail_coil
 xbuf vdd vss tank_p tank_n buf_p buf_n iref en en_n buffer
-xlo vdd vss buf_p buf_n lo_p lo_n lo_driver
+xlo vdd vss buf_p buf_n lo_p lo_n park lo_driver
 xdiv vdd vss lo_p div_en div_out div4
 xhold vdd vss vcal vtune hold hold
+xquad vdd vss tank_p tank_n iref run lo_i_p lo_i_n lo_q_p lo_q_n quad_div
 .ends hyalo_open

@@ -1,12 +1,12 @@
 * lo drivers, one branch for each side
 
-.subckt lo_driver vdd vss in_p in_n lo_p lo_n
-xside_p vdd vss in_p lo_p gate_p gate_p lo_branch
-xside_n vdd vss in_n lo_n gate_n gate_n lo_branch
+.subckt lo_driver vdd vss in_p in_n lo_p lo_n park
+xside_p vdd vss in_p lo_p gate_p gate_p park lo_branch
+xside_n vdd vss in_n lo_n gate_n gate_n park lo_branch
 .ends lo_driver
 
 * gate and ret are one net in the driver; the stability bench opens the bias loop between them
-.subckt lo_branch vdd vss in lo gate ret
+.subckt lo_branch vdd vss in lo gate ret park
 
 * coupling
 * 150 fF, 80% of the buffer swing reaches the gate
@@ -19,6 +19,12 @@ xr mid ret vss rppd w=0.5u l=96u
 xn1 mid gate vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 * gm/id 9.5 at 12 uA/um, gmid lv_pmos tt L 0.13, carries the nmos current
 xp1 mid gate vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+
+* park
+* holds the gate low against the buffer's swing through the 150 fF (500 ohm at 2.14 GHz), so
+* that the first nmos stays off and lo rests low. The parked branch still draws 24 uA through
+* the 50 k: a series switch in the bias loop rectified mid's swing and moved the duty by 3 %.
+xpark gate park vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * output inverter
 * fo1 29 ps at slow, delay table inv wn 4; drives 55 fF of mixer gates and wire

@@ -128,6 +128,68 @@ same run on the design before the supply change, with the same header, moved 2.3
 the driven run's settling at the largest swing sets it, not vvar. On the tree of 80857d8 the
 same run moved 2.41 fF again. The case stays open in ``signoff/pending``.
 
+Quadrature divider
+------------------
+
+The quad and quad_range benches ran once at the four crossings (``make crossings``) on the
+tree of TREE, which adds the quadrature divider and the LO drivers' park device. The lostab
+and blocks benches ran again there, since the park device sits on each LO driver's gate.
+Every figure meets the limit of its row in the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.14 V, 85 C, passives bcs
+     - ss, 1.26 V, -20 C, passives wcs
+     - ss, 1.14 V, -20 C, passives bcs
+     - ff, 1.26 V, 85 C, passives wcs
+   * - quadrature error (deg)
+     - 0.006
+     - 0.020
+     - 0.007
+     - 0.018
+   * - duty cycle of the four outputs at 2.14 GHz (%)
+     - 50.11
+     - 50.35
+     - 49.83
+     - 50.41 to 50.42
+   * - least swing into the mixer load (V)
+     - 1.17
+     - 1.32
+     - 1.19
+     - 1.29
+   * - block's vdd current, quad high (mA)
+     - 1.99
+     - 1.79
+     - 1.55
+     - 2.33
+   * - block's vdd current, quad low (uA)
+     - 0.56
+     - 0.42
+     - 0.18
+     - 0.85
+   * - tank's step when quad changes (MHz)
+     - 1.60
+     - 1.72
+     - 1.41
+     - 1.98
+   * - divides with I leading Q at 1.8, 2.0, 2.25 and 2.5 GHz
+     - yes
+     - yes
+     - yes
+     - yes
+   * - LO inverter bias loop phase margin (deg)
+     - 82
+     - 78
+     - 78
+     - 87
+   * - lo_p duty cycle (%)
+     - 50.7
+     - 49.7
+     - 50.6
+     - 50.7
+
 Power-up and calibration
 ------------------------
 

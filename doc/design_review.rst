@@ -431,3 +431,98 @@ and documents. Each is repaired here.
      - minor
      - ``tools/tank_noise.py`` starts the source at its delay alone.
      - the tank bench's logs
+
+Review of the quadrature mode
+-----------------------------
+
+The plan of the quadrature mode (the block ``quad_div``, the input ``quad``, lo_p and lo_n
+parked after done, the budgets and the benches) was given, with the specification, to a
+reviewer who had no part in it. The reviewer worked the cases by hand and with small
+ngspice decks of a sketch of the block (ideal load resistors, no whole-IP run, no mismatch
+runs). R25 came from the review of the plan beyond the specification. Each finding is
+repaired in the block as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - Four branches like the LO drivers at 1.07 GHz take 1.2 to 1.4 mA and a copy of the
+       LO buffer 0.65 mA, so latches and converters on top come to 2.4 to 3 mA against the
+       1.5 mA first planned.
+     - serious
+     - Budget block by block: an input buffer sized for the latches' clock load (0.3 mA),
+       latches (0.5), converters (0.4) and static drivers (0.8). The block draws
+       1.83 mA at tt (buffer 0.31, latches 0.47, preamplifiers 0.30, self-biased
+       inverters 0.31, inverters and drivers with the mixer load 0.44).
+     - row ``quad_current``; row ``quad_power``
+   * - R46
+     - With run low the converters, copies of the LO drivers' self-biased inverters, drew
+       0.98 mA at tt and their outputs rested at 0.81 V.
+     - serious
+     - Each converter branch parks with run low: its gate is pulled to vdd and its feedback
+       opened, so the outputs rest low, and every tail has a footer switch, with each node
+       of a stack pulled to vdd so that none floats.
+     - rows ``quad_stopped_current`` and ``quad_stopped_level`` at every corner; the
+       calibrate bench's ``quad_resting_v`` in the specification's mode
+   * - R47
+     - The planned benches took about 19 CPU minutes against the 10 allowed: about 90 s
+       for each quad run and about 10 minutes for a calibrate run in quad mode.
+     - serious
+     - The quad and quad_range benches take 4 ps steps and run the block alone (about 10
+       and 19 CPU s a run), and the model takes the divider's load from a run of the block
+       alone. The calibrate run in quad mode stays at 5 ps steps: at 10 ps it saved 15 % of
+       its time but read every frequency 0.3 % low. It costs about as much as a calibrate
+       run in the specification's mode, so the new runs add more than the 10 CPU minutes
+       planned (``signoff/pending``).
+     - the README's run-time table
+   * - R48
+     - A block that just meets 2.5 mA leaves the whole IP at 3.42 - 0.8 + 2.5 = 5.12 mA,
+       6.14 mW, over the power row.
+     - minor
+     - The block is sized for 2.0 mA and the whole-IP power in quad mode is a row of its
+       own, so the power row binds first.
+     - row ``quad_power``
+   * - R49
+     - The input buffer's offset sets the clock's duty and so the spacing of I and Q, about
+       0.13 degree per mV. A 10u/0.13u pair has 4.8 mV of offset sigma, 0.63 degree, against
+       1.2 degrees planned for three seeds.
+     - minor
+     - The input pair is sized for mismatch (24u/0.25u, 6 um2 a device).
+     - row ``quad_error_mismatch``
+   * - R50
+     - A matched divider with no initial condition stayed in its symmetric state at tt and
+       never divided, since ngspice's transient has no device noise.
+     - minor
+     - The benches inject a 2 fC kick into one master output after run rises
+       (``bench/quad_kick.sp``), a stand-in for that noise. With mismatch the block starts
+       without it.
+     - every quad, quad_range, calibrate (quad mode) and model run
+   * - R51
+     - The latch tail had little headroom at slow: the tail node fell to 0.23 to 0.25 V,
+       and a 5x mirror at L 0.3 gave 16 % less current than at 0.51 V.
+     - minor
+     - Latch tails at L 0.5 um; the least tail Vds at slow is 0.249 V against a vdsat of
+       0.161 V.
+     - row ``quad_division`` at slow
+   * - R52
+     - Copies of the LO drivers' branches as converters gave 51.9 % duty at slow and 2.5 GHz
+       and 52.1 % at fast and 1.8 GHz.
+     - minor
+     - A differential preamplifier removes the latches' common mode at twice the output
+       frequency, and each branch has three stages with trimmed ratios.
+     - rows ``quad_duty_low`` and ``quad_duty_high``; the quad_range bench prints the duty
+       at each frequency
+
+The reviewer found these sound: division at 1.8 and 2.5 GHz at slow and fast with the
+sketch, the tank's step between the modes (about 2.5 fF across the tank, 1.5 MHz), the
+frequency's move when lo_p and lo_n park (the LO buffer's load changes, about 0.4 MHz by
+hand, inside the spare), the input buffer's bias from vdd (its gate-source voltage stays
+constant and differential noise cancels to first order; the tail's noise from iref comes to
+about -159 dBc/Hz), and quad changing while en is high (the step stays inside the spare,
+and the LO drivers restart in about 9 ns).

@@ -405,3 +405,69 @@ the reference reaches it 25 ps after its own. The bench now saves the logic's ow
 clock behind that buffer, and the script counts it at 0.75 vdd between the reference's
 crossings of 0.75 vdd, numbered from en as the logic numbers them.
 
+
+Parking the LO drivers
+----------------------
+
+The first park of an LO driver branch opened its 50 k bias resistor with an nmos in series
+and pulled the gate low. With the switch on, as in the specification's mode, lo_p's duty at
+tt moved from 50.07 % to 52.90 % (blocks bench). The switch's resistance changes with the
+gate node's swing while mid's swing drives current through the 50 k, so it rectified and
+moved the gate's bias. The switch was removed: a parked branch holds its gate at vss and
+draws 24 uA through its resistor, and the duty is back at 50.07 %.
+
+Quadrature divider
+------------------
+
+The divider was sized at tt, slow and fast with the quad and quad_range benches. In order:
+
+- Single-ended AC-coupled converters gave 51.5 % duty at fast. The latches' outputs carry
+  30 to 40 mV of common mode at twice the output frequency, which moved each branch's
+  threshold. A differential preamplifier now feeds the branches.
+- Cross-coupled inverters between the two branches of a pair latched and gave 44 % duty,
+  and were removed.
+- With quad low the block drew 6.6 uA at fast: the L 0.5 um tails leak more than short
+  devices at 85 C, and the nodes inside the stacks crept up for tens of nanoseconds. Each
+  tail got a footer switch and each stack node a pull-up to vdd while run is low.
+- Two stages a branch gave 47.5 % duty at slow and 2.5 GHz. Three stages with trimmed
+  ratios hold 49.8 to 50.4 %.
+- At slow the 2.25 GHz point of quad_range failed, because the block had not settled. A
+  wider tail-gate switch and a 30 k feedback resistor fixed it.
+- 60 fF input coupling capacitors gave 1.07 uA with quad low at fast, against the 1 uA row,
+  so they are 40 fF.
+- The footer switches cut the clock buffer's current, and its tail grew from 30 to 33 um.
+- quad_range read its window from 4 ns and printed a ratio of 2.0059 once at fast and 2.5 GHz
+  before the block had settled. The window opens at 5 ns.
+- A matched divider with no initial condition sat in its symmetric state and never divided
+  in the plan's review. With mismatch the block starts alone (seed 1 within 0.8 ns), and
+  the matched block at tt started after about 2 ns from numerical rounding. The benches
+  inject a 2 fC kick after run rises (``bench/quad_kick.sp``), so the start is early and
+  repeatable.
+
+Quadrature error under mismatch
+-------------------------------
+
+Over 16 fixed mismatch seeds at tt (quad bench, ``--samples 16``) the quadrature error has a
+sigma of 1.0 degree and a worst of 2.54 degrees. CI's three seeds, the first three of the
+same set, give 0.16, 0.44 and 1.41 degrees against the row's 2 degrees. A 5 mV offset on one
+gate, or a 1 % change of one load, in each matched pair, with each device's offset sigma
+from 200 lone copies under the kit's mismatch models, ranks the terms: the latches' clock
+pairs 34 % of the variance, the converter branches' first nmos 27 %, the input pair 16 %,
+the preamplifier tails 6 % and the rest under 5 % each. This linear sum gives 1.42 degrees
+against the 1.0 measured, so it serves as a ranking only.
+
+Four resizings were tried at tt and none lowered the 16-seed sigma: longer clock pairs
+(16u/0.25u, 16u/0.18u) stopped the divider at nominal; wider clock pairs (20u/0.13u) with a
+0.4 mA input buffer gave 1.14 degrees (worst 2.75) and one seed that did not divide before
+the buffer grew; a 1.6u/0.5u first nmos in the branches moved the duty to 52.6 %; and larger
+loads, preamplifier tails and branch pmos gave 1.09 degrees (worst 2.45) with the duty at
+2.5 GHz down to 48.6 %. With 16 seeds the sigma is known to about 18 %, so none of these
+differs from the first cut, which is kept. A lower spread needs a faster clock into larger
+clock pairs, or a different latch.
+
+Calibrate run in quad mode
+--------------------------
+
+The calibrate bench in quad mode at tt took 1074 CPU s at 5 ps steps on a loaded machine.
+At 10 ps it took 912 s, but every frequency read 5 to 7 MHz lower (0.3 %) and each trial
+counted one less, so the run keeps 5 ps steps.

@@ -9,12 +9,17 @@ import numpy as np
 
 from hyalo.design import CARRIER_MHZ
 from hyalo.measure import MeasurementError, count_edges, crossings, frequency, print_figure, read_wrdata
+from hyalo.quadrature import quadrature
 
 # the charge pump's steps, from en's rise at 10 ns in the calibrate deck
 HOLD_END = 1.44e-6
 LOW_WINDOW = (1.48e-6, 1.508e-6)
 HIGH_WINDOW = (1.55e-6, 1.578e-6)
-COLUMNS = ["v(lo_p)", "v(done)", "v(en)", "v(vtune)", "v(band0)", "v(band1)", "v(band2)", "i(vdd)", "v(xlogic.div_clk_cell)"]
+QUAD_OUTPUTS = ("lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n")
+COLUMNS = (["v(lo_p)", "v(done)", "v(en)", "v(vtune)", "v(band0)", "v(band1)", "v(band2)", "i(vdd)", "v(xlogic.div_clk_cell)"]
+           + [f"v({name})" for name in QUAD_OUTPUTS])
+# a parked or stopped output rests below this fraction of vdd
+PARKED = 0.05
 DIVIDED = "v(xlogic.div_clk_cell)"
 
 # the logic's schedule in reference edges after en: the msb is set at edge 6, and trial n
@@ -102,13 +107,32 @@ def trials(data, enabled, edges, vdd):
     return results
 
 
-def tuned_frequency(data, window, tune):
+def carrier_mhz(data, window, quad):
+    """The VCO's frequency from lo_p, or in quad mode from lo_i_p at half of it."""
+    if quad:
+        return 2 * frequency(data["time"], data["v(lo_i_p)"], *window, level=data["vdd"] / 2) / 1e6
+    return frequency(data["time"], data["v(lo_p)"], *window, level=data["vdd"] / 2) / 1e6
+
+
+def tuned_frequency(data, window, tune, quad):
     time = data["time"]
     inside = (time >= window[0]) & (time <= window[1])
     measured = data["v(vtune)"][inside].mean()
     if not abs(measured - tune) <= 0.01:
         raise MeasurementError(f"vtune is {measured:.3f} V, not {tune} V, in its window")
-    return frequency(time, data["v(lo_p)"], *window, level=data["vdd"] / 2) / 1e6
+    return carrier_mhz(data, window, quad)
+
+
+def quad_mode():
+    """The deck's quad parameter, 0 or 1, as signoff sets it."""
+    text = os.environ.get("SIGNOFF_QUAD", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_QUAD is {text!r}, not a number") from None
+    if value not in (0.0, 1.0):
+        raise MeasurementError(f"SIGNOFF_QUAD is {text}, neither 0 nor 1")
+    return value == 1.0
 
 
 def main():
@@ -137,23 +161,43 @@ def main():
     print(f"band {band} chosen")
     print_figure("band", band)
 
+    quad = quad_mode()
     window = (done + 20e-9, hold_end)
     inside = (time >= window[0]) & (time <= window[1])
-    calibrated = frequency(time, data["v(lo_p)"], *window, level=vdd / 2) / 1e6
+    calibrated = carrier_mhz(data, window, quad)
     print_figure("f_cal_mhz", calibrated)
     print_figure("vtune_cal_v", data["v(vtune)"][inside].mean())
     span = time[inside][-1] - time[inside][0]
     print_figure("power_mw", -np.trapezoid(data["i(vdd)"][inside], time[inside]) / span * vdd * 1e3)
+
+    # while the search runs, from the first trial's window to done
+    searching = (time >= edges[MSB_EDGE]) & (time <= done)
+    span = time[searching][-1] - time[searching][0]
+    print_figure("cal_power_mw", -np.trapezoid(data["i(vdd)"][searching], time[searching]) / span * vdd * 1e3)
     lo = data["v(lo_p)"][inside]
     print_figure("lo_swing_v", lo.max() - lo.min())
 
-    low = tuned_frequency(data, [enabled + edge for edge in LOW_WINDOW], 0.2)
-    high = tuned_frequency(data, [enabled + edge for edge in HIGH_WINDOW], 1.0)
+    low = tuned_frequency(data, [enabled + edge for edge in LOW_WINDOW], 0.2, quad)
+    high = tuned_frequency(data, [enabled + edge for edge in HIGH_WINDOW], 1.0, quad)
     print_figure("f_low_mhz", low)
     print_figure("f_high_mhz", high)
     print_figure("spare_low_mhz", CARRIER_MHZ - low)
     print_figure("spare_high_mhz", high - CARRIER_MHZ)
-    working = low < CARRIER_MHZ < high and lo.max() - lo.min() > 0.9 * vdd
+
+    # the quadrature outputs run in quad mode and rest low otherwise; lo_p parks after done in quad mode
+    outputs = {name: data[f"v({name})"] for name in QUAD_OUTPUTS}
+    resting = max(float(outputs[name][inside].max()) for name in QUAD_OUTPUTS)
+    if quad:
+        found = quadrature(time, outputs, vdd, *window)
+        print(f"quadrature outputs: q after i {found['q_after_i']:.2f} degrees, duty "
+              + ", ".join(f"{name} {value:.2f} %" for name, value in found["duty"].items()))
+        print_figure("quad_swing_v", min(found["swing"].values()))
+        print_figure("quad_in_order", int(found["in_order"]))
+        driving = min(found["swing"].values()) > 0.9 * vdd and found["in_order"] and lo.max() < PARKED * vdd
+    else:
+        print_figure("quad_resting_v", resting)
+        driving = lo.max() - lo.min() > 0.9 * vdd and resting < PARKED * vdd
+    working = low < CARRIER_MHZ < high and driving
     print_figure("lo_ok", int(working))
 
 

@@ -32,6 +32,11 @@ and C = C_alone + (V3 / V3_driven) C_third, the real part of the ratio, and like
 Each quantity of a point (C_alone, G_alone, C_third, G_third, I3, y33, V3_driven) is a quadratic in
 A through three amplitudes at 0.6 V and F_DRIVE; at 0.2 and 1.0 V it is shifted by the difference
 at the middle amplitude, and in f it follows the slope between F_DRIVE and F_SECOND there.
+
+Quad mode. The drives hold quad low. The quadrature divider alone, driven across the tank at the
+middle amplitude and F_DRIVE, running and then stopped (bench/model_quad.sp), gives the admittance
+Y_quad that it adds across the tank when it runs, taken as constant over bands, vtunes and swings,
+and added to (1) for the bands in quad mode.
 """
 import cmath
 import math
@@ -63,6 +68,9 @@ MAX_DRIFT_MS = 0.05
 SWING_MARGIN = 0.03
 
 DRIVE_COLUMNS = ["v(tank_p)", "v(tank_n)", "i(vdrive_p)", "i(vdrive_n)"]
+
+# bench/model_quad.sp: running until quad falls at 16 ns, stopped from 6 ns after it
+QUAD_WINDOWS = ((6e-9, 16e-9), (22e-9, 28e-9))
 
 # band 0 and each bit alone, as bench/model_bank.sp writes them
 BANK_FILES = {0: "band0.txt", 1: "bit0.txt", 2: "bit1.txt", 4: "bit2.txt"}
@@ -116,6 +124,17 @@ def drive(corner, name, tune, swing, f, third=0j):
     return {"admittance": late, "third_current": third_current, "third": third, "frequency": f}
 
 
+def quad_load(corner, swing, f):
+    """Admittance across the tank that the running quadrature divider adds at f, against it stopped."""
+    folder, _ = simulate(corner, "freq_quad", "model_quad.sp", {"swing": swing, "f": f}, ["quad.txt"])
+    data = read_wrdata(folder / "quad.txt", DRIVE_COLUMNS)
+    time = data["time"]
+    voltage = data["v(tank_p)"] - data["v(tank_n)"]
+    current = (data["i(vdrive_n)"] - data["i(vdrive_p)"]) / 2
+    running, stopped = (phasor(time, current, f, *window) / phasor(time, voltage, f, *window) for window in QUAD_WINDOWS)
+    return running - stopped
+
+
 def harmonic_quantities(alone, third):
     """What one drive point gives: the fundamental alone, and the change that the driven V3 makes."""
     omega = 2 * math.pi * alone["frequency"]
@@ -133,9 +152,10 @@ def harmonic_quantities(alone, third):
 class Model:
     """The tank's admittance (1) from the runs, and its solution in each band."""
 
-    def __init__(self, coil, bank, points, vdd):
+    def __init__(self, coil, bank, points, vdd, quad_load):
         self.coil = coil
         self.bank_bits = bank
+        self.quad_load = quad_load
         self.vdd = vdd
         self.swings = [fraction * vdd for fraction in SWINGS]
         middle = self.swings[1]
@@ -164,19 +184,20 @@ class Model:
         q = lambda name: self.quantity(name, tune, swing, f)
         return -q("i3") / (q("y33") + self.coil(3 * f) + self.bank(band, 3 * f))
 
-    def admittance(self, band, tune, swing, f):
-        """Left side of (1)."""
+    def admittance(self, band, tune, swing, f, quad=False):
+        """Left side of (1), in quad mode with the divider's load."""
         q = lambda name: self.quantity(name, tune, swing, f)
         # the core's change with V3 is taken as linear, along the driven V3
         share = (self.third_harmonic(band, tune, swing, f) / q("v3")).real
         capacitance = q("c_alone") + share * q("c_third")
         conductance = q("g_alone") + share * q("g_third")
-        return self.coil(f) + conductance + 2j * math.pi * f * capacitance + self.bank(band, f)
+        load = self.quad_load if quad else 0j
+        return self.coil(f) + conductance + 2j * math.pi * f * capacitance + self.bank(band, f) + load
 
-    def solve(self, band, tune):
+    def solve(self, band, tune, quad=False):
         """Frequency in MHz and swing in V where (1) holds."""
         def balance(x):
-            total = self.admittance(band, tune, x[1], x[0] * 1e9)
+            total = self.admittance(band, tune, x[1], x[0] * 1e9, quad)
             return [total.imag * 1e3, total.real * 1e3]
         start = [F_DRIVE / 1e9, float(self.swings[1])]
         solution, _, status, message = fsolve(balance, start, full_output=True)
@@ -190,9 +211,9 @@ class Model:
                                    f"{self.swings[0]:.3f} to {self.swings[-1]:.3f} V")
         return f_ghz * 1e3, swing
 
-    def solve_all(self):
+    def solve_all(self, quad=False):
         """{(band, vtune): (MHz, V)} for every band at every vtune."""
-        return {(band, tune): self.solve(band, tune) for band in BANDS for tune in TUNES}
+        return {(band, tune): self.solve(band, tune, quad) for band in BANDS for tune in TUNES}
 
     def unit_capacitance_ff(self, bit):
         """One unit of a bit, on less off, at F_DRIVE."""
@@ -219,9 +240,10 @@ def characterise(corner):
     points += [(tune, swings[1], F_DRIVE) for tune in TUNES if tune != CHARACTERISED_TUNE]
     points += [(CHARACTERISED_TUNE, swings[1], F_SECOND)]
 
-    with ThreadPoolExecutor(len(points) + 2) as pool:
+    with ThreadPoolExecutor(len(points) + 3) as pool:
         coil = pool.submit(coil_run)
         bank = pool.submit(bank_run)
+        quad = pool.submit(quad_load, corner, swings[1], F_DRIVE)
 
         def both(point):
             tune, swing, f = point
@@ -232,4 +254,4 @@ def characterise(corner):
             return alone, drive(corner, label + "_third", tune, swing, f, third)
 
         runs = dict(zip(points, pool.map(both, points)))
-        return Model(coil.result(), bank.result(), runs, corner.vdd)
+        return Model(coil.result(), bank.result(), runs, corner.vdd, quad.result())

@@ -22,6 +22,9 @@ gives the pushing at 1 MHz, and supply_pushing_mhz_per_v is its largest magnitud
 An .ac at each point gives vvar's share of vdd at 1 MHz and of vtune at 100 kHz, by which the
 tuning gain above vvar's filter corner falls short of its DC value.
 
+Quad mode: the bands with the running quadrature divider's load (hyalo/frequency.py), the step
+that it makes in each band, and the model's calibration on them.
+
 Phase noise: each supply step starts in calibrate mode from the operating point, and done
 comes after a settled window, so the step's run also gives the band's frequency at its vtune
 in calibrate mode. The three give the steepest tuning slope that the band uses over the
@@ -359,6 +362,21 @@ def compare(table, prediction):
     print_figure("model_spare_high_mhz", high)
 
 
+def compare_quad(model, prediction):
+    """The bands with the running quadrature divider's load, and the model's calibration on them."""
+    quad_prediction = model.solve_all(quad=True)
+    print_figure("quad_load_ff", model.quad_load.imag / (2 * math.pi * tank_model.F_DRIVE) * 1e15)
+    print_figure("quad_load_us", model.quad_load.real * 1e6)
+    steps = {f"band {band} at {tune} V": abs(quad_prediction[band, tune][0] - prediction[band, tune][0])
+             for band in BANDS for tune in TUNES}
+    print_worst("quad_step_mhz", steps, "max", "largest step with quad at")
+    band, trials, low, high = calibrate({key: mhz for key, (mhz, _) in quad_prediction.items()})
+    print("model search in quad mode: " + ", ".join(f"band {trial} counts {counted}" for trial, counted in trials))
+    print_figure("quad_model_band", band)
+    print_figure("quad_spare_low_mhz", low)
+    print_figure("quad_spare_high_mhz", high)
+
+
 def print_pushing(bands, tunes, runs):
     pushing = {}
     for band in bands:
@@ -405,6 +423,7 @@ def main():
     coil = model.coil(tank_model.F_DRIVE)
     print_figure("coil_q", -coil.imag / coil.real)
     compare(table, prediction)
+    compare_quad(model, prediction)
 
     # every band that the search can choose, at the vtunes that the model places
     bands = candidate_bands({band: value[0] for band, value in table.items()}, prediction)

@@ -58,6 +58,7 @@ SET = {
     "supply_sine.sp": {"tune": 0.5, **band_bits(3), "done_at": 90e-9, "sine_at": 140e-9, "amplitude": 0.02, "fm": 1e6,
                        "stop": 2.64e-6},
     "model_coil.sp": {},
+    "model_quad.sp": {"swing": 0.888, "f": 2.14e9},
 }
 
 

@@ -38,7 +38,7 @@ def core_points(g_of_swing, i3=0j):
 
 
 def test_solves_a_linear_tank_in_every_band():
-    model = frequency.Model(coil(), bank(), core_points(lambda swing: -3.3e-3 + 2e-3 * swing), VDD)
+    model = frequency.Model(coil(), bank(), core_points(lambda swing: -3.3e-3 + 2e-3 * swing), VDD, 0j)
     for band in frequency.BANDS:
         mhz, swing = model.solve(band, 0.6)
         expected = 1 / (2 * math.pi * math.sqrt(L * (C_CORE + band * UNIT))) / 1e6
@@ -46,16 +46,30 @@ def test_solves_a_linear_tank_in_every_band():
         assert swing == pytest.approx(0.9, abs=1e-6)
 
 
+def test_quad_load_adds_in_quad_mode_alone():
+    load = 2j * math.pi * frequency.F_DRIVE * 5e-15
+    model = frequency.Model(coil(), bank(), core_points(lambda swing: -3.3e-3 + 2e-3 * swing), VDD, load)
+    for band in (0, 7):
+        plain, _ = model.solve(band, 0.6)
+        quad, _ = model.solve(band, 0.6, quad=True)
+        assert plain == pytest.approx(1 / (2 * math.pi * math.sqrt(L * (C_CORE + band * UNIT))) / 1e6, rel=1e-6)
+        # 5 fF at the drive frequency, as a capacitor near it
+        expected = 1 / (2 * math.pi * math.sqrt(L * (C_CORE + band * UNIT + 5e-15 * frequency.F_DRIVE / (quad * 1e6)))) / 1e6
+        assert quad == pytest.approx(expected, rel=1e-5)
+        step = plain * 5e-15 * frequency.F_DRIVE / (plain * 1e6) / (2 * (C_CORE + band * UNIT))
+        assert plain - quad == pytest.approx(step, rel=0.02)
+
+
 def test_a_third_harmonic_current_needs_a_driven_change():
     # with no change along V3, a third-harmonic current leaves the fundamental alone
-    model = frequency.Model(coil(), bank(), core_points(lambda swing: -3.3e-3 + 2e-3 * swing, i3=1e-3 + 0j), VDD)
+    model = frequency.Model(coil(), bank(), core_points(lambda swing: -3.3e-3 + 2e-3 * swing, i3=1e-3 + 0j), VDD, 0j)
     mhz, _ = model.solve(0, 0.6)
     assert mhz == pytest.approx(1 / (2 * math.pi * math.sqrt(L * C_CORE)) / 1e6, rel=1e-6)
     assert abs(model.third_harmonic(0, 0.6, 0.9, mhz * 1e6)) > 0
 
 
 def test_a_swing_outside_the_driven_ones_fails():
-    model = frequency.Model(coil(), bank(), core_points(lambda swing: -2.0e-3 + 1e-3 * swing), VDD)
+    model = frequency.Model(coil(), bank(), core_points(lambda swing: -2.0e-3 + 1e-3 * swing), VDD, 0j)
     with pytest.raises(MeasurementError, match="outside the driven"):
         model.solve(0, 0.6)
 

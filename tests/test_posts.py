@@ -334,13 +334,14 @@ DIVIDED = [535.0, 522.0, 527.5]
 DIVIDER_LEAD = 3e-9
 
 
-def square_corners(segments, transition=30e-12):
-    """Corners of a rail-to-rail trapezoid wave, whole periods per (start, stop, MHz) segment."""
+def square_corners(segments, transition=30e-12, shift=0.0):
+    """Corners of a rail-to-rail trapezoid wave, whole periods per (start, stop, MHz) segment, its
+    edges late by shift periods; a shifted wave leaves its segment's last period out."""
     corners, levels = [0.0], [0.0]
     for start, stop, megahertz in segments:
         period = 1e-6 / megahertz
-        for k in range(int((stop - start) / period)):
-            edge = start + k * period
+        for k in range(int((stop - start) / period) - (1 if shift else 0)):
+            edge = start + (k + shift) * period
             corners += [edge - transition / 2, edge + transition / 2,
                         edge + period / 2 - transition / 2, edge + period / 2 + transition / 2]
             levels += [0.0, VDD, VDD, 0.0]
@@ -374,16 +375,28 @@ def divider_start(window, megahertz, anchor=None):
     return anchor - math.ceil((anchor - start) / period) * period
 
 
+QUAD_SHIFTS = {"lo_i_p": 0.0, "lo_i_n": 0.5, "lo_q_p": 0.25, "lo_q_n": 0.75}
+
+
 def write_calibrate(folder, low, high, calibrated=2141.5, done=True, delay=0.0, reference_delay=None,
-                    anchors=None, msb_edge=6):
+                    anchors=None, msb_edge=6, quad=False, parked=True, q_leads=False):
     """A calibrate record moved by delay, and its deck's reference moved by reference_delay (by default
-    the same); anchors puts a divider edge of a trial at a given time."""
+    the same); anchors puts a divider edge of a trial at a given time. quad: the quadrature outputs
+    run at half the carrier after done (Q leading I with q_leads), and lo_p parks at done unless
+    parked is False; without quad they rest low unless parked is False."""
     if reference_delay is None:
         reference_delay = delay
     edges = reference_edges(reference_delay - delay)
     anchors = anchors or {}
-    lo_corners, lo_levels = square_corners([(EN_RISE + 1e-9, DONE_RISE, 2300.0), (DONE_RISE, 1.455e-6, calibrated),
-                                            (1.455e-6, 1.525e-6, low), (1.525e-6, 1.59e-6, high)])
+    after = [(DONE_RISE, 1.455e-6, calibrated), (1.455e-6, 1.525e-6, low), (1.525e-6, 1.59e-6, high)]
+    lo_corners, lo_levels = square_corners([(EN_RISE + 1e-9, DONE_RISE, 2300.0)] + ([] if quad and parked else after))
+    quad_waves = {}
+    for name, shift in QUAD_SHIFTS.items():
+        if q_leads:
+            shift = {"lo_q_p": 0.75, "lo_q_n": 0.25}.get(name, shift)
+        running = quad or not parked
+        quad_waves[name] = square_corners([(start, stop, mhz / 2) for start, stop, mhz in after] if running else [],
+                                          shift=shift)
     segments = []
     for trial, megahertz in enumerate(DIVIDED):
         window = logic_window(edges, trial)
@@ -394,7 +407,8 @@ def write_calibrate(folder, low, high, calibrated=2141.5, done=True, delay=0.0, 
     band_steps = [(edges[msb_edge - 1 + 10 * trial] + BAND_DELAY, code) for trial, code in enumerate(BAND_CODES)]
     step_times = [EN_RISE, DONE_RISE, DONE_RISE + 10e-9] + [when for when, _ in band_steps]
     steps = np.concatenate([[when, when + 100e-12] for when in step_times])
-    time = written(np.concatenate([np.arange(0.0, 1.59e-6 + 1e-12, 1e-9), lo_corners, div_corners, tune_corners, steps]))
+    time = written(np.concatenate([np.arange(0.0, 1.59e-6 + 1e-12, 1e-9), lo_corners, div_corners, tune_corners, steps]
+                                  + [corners for corners, _ in quad_waves.values()]))
 
     columns = {
         "v(lo_p)": np.interp(time, lo_corners, lo_levels),
@@ -409,6 +423,8 @@ def write_calibrate(folder, low, high, calibrated=2141.5, done=True, delay=0.0, 
         columns[f"v(band{bit})"] = VDD * ((band >> bit) & 1)
     columns["i(vdd)"] = ramp(time, DONE_RISE + 10e-9, 100e-12, -3.5e-3, -3.0e-3)
     columns["v(xlogic.div_clk_cell)"] = np.interp(time, div_corners, div_levels)
+    for name, (corners, levels) in quad_waves.items():
+        columns[f"v({name})"] = np.interp(time, corners, levels)
     write_wrdata(folder / "calibrate.txt", time + delay, columns)
     (folder / "run.sp").write_text("calibrate\n"
                                    f"vref ref_src 0 pulse 0 {{vdd}} {reference_delay * 1e9:.6f}n 100p 100p 19.13n 38.46n\n"
@@ -428,7 +444,41 @@ def test_calibrate_figures(tmp_path, monkeypatch, capsys):
     assert found["f_high_mhz"] == pytest.approx(2226.5, abs=0.01)
     assert found["spare_low_mhz"] == pytest.approx(72.0, abs=0.01)
     assert found["spare_high_mhz"] == pytest.approx(86.5, abs=0.01)
+    assert found["quad_resting_v"] == 0
+    assert found["cal_power_mw"] == pytest.approx(4.2, rel=1e-3)
     assert found["lo_ok"] == 1
+
+
+def test_calibrate_quad_mode(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_QUAD", "1")
+    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5, quad=True), monkeypatch, capsys)
+    assert found["f_cal_mhz"] == pytest.approx(2141.5, abs=0.01)
+    assert found["f_low_mhz"] == pytest.approx(2068.0, abs=0.01)
+    assert found["f_high_mhz"] == pytest.approx(2226.5, abs=0.01)
+    assert found["quad_swing_v"] == pytest.approx(VDD, abs=1e-6)
+    assert found["quad_in_order"] == 1
+    assert found["lo_swing_v"] == 0
+    assert found["lo_ok"] == 1
+
+
+@pytest.mark.parametrize("case", [{"q_leads": True}, {"parked": False}])
+def test_calibrate_quad_mode_fails(tmp_path, monkeypatch, capsys, case):
+    monkeypatch.setenv("SIGNOFF_QUAD", "1")
+    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5, quad=True, **case), monkeypatch, capsys)
+    assert found["lo_ok"] == 0
+
+
+def test_calibrate_quad_outputs_must_rest(tmp_path, monkeypatch, capsys):
+    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5, parked=False), monkeypatch, capsys)
+    assert found["quad_resting_v"] == pytest.approx(VDD, abs=1e-6)
+    assert found["lo_ok"] == 0
+
+
+@pytest.mark.parametrize("text", ["2", "high"])
+def test_calibrate_quad_parameter_garbled(tmp_path, monkeypatch, capsys, text):
+    monkeypatch.setenv("SIGNOFF_QUAD", text)
+    with pytest.raises(calibrate_post.MeasurementError):
+        run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5), monkeypatch, capsys)
 
 
 # the same record 2.09 us later, as after a power-up wait, with the reference moved along and left in place

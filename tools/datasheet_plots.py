@@ -11,7 +11,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from hyalo.calibrate_post import COLUMNS as CALIBRATE_COLUMNS  # noqa: E402
 from hyalo.decks import log_figures  # noqa: E402
+from hyalo.quad_post import COLUMNS as QUAD_COLUMNS, OUTPUTS, RUN_WINDOW  # noqa: E402
 from hyalo.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -72,9 +74,7 @@ def phase_noise(run, path):
 
 
 def calibration(run, path, corner="tt"):
-    data = read_wrdata(run / "spec" / "calibrate" / corner / "calibrate.txt",
-                       ["v(lo_p)", "v(done)", "v(en)", "v(vtune)", "v(band0)", "v(band1)", "v(band2)", "i(vdd)",
-                        "v(xlogic.div_clk_cell)"])
+    data = read_wrdata(run / "spec" / "calibrate" / corner / "calibrate.txt", CALIBRATE_COLUMNS)
     time = data["time"]
     vdd = VDD[corner]
     enabled = crossings(time, data["v(en)"], vdd / 2)[0]
@@ -101,12 +101,31 @@ def calibration(run, path, corner="tt"):
     figure.savefig(path, dpi=100)
 
 
+def quadrature(run, path, corner="tt"):
+    data = read_wrdata(run / "spec" / "quad" / corner / "quad.txt", QUAD_COLUMNS)
+    time = data["time"]
+    # the last three output periods of the settled window
+    stop = RUN_WINDOW[1]
+    inside = (time >= stop - 3 / 1.07e9) & (time <= stop)
+    figure, axes = plt.subplots(2, 1, figsize=(6.0, 3.6), sharex=True)
+    for axis, pair in zip(axes, (OUTPUTS[:2], OUTPUTS[2:])):
+        for name in pair:
+            axis.plot(time[inside] * 1e9, data[f"v({name})"][inside], label=name)
+        axis.set_ylabel("V")
+        axis.legend(fontsize=7, loc="upper right")
+        axis.grid(alpha=0.3)
+    axes[1].set_xlabel(f"time ({corner}, ns)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
 def main():
     run, plots = Path(sys.argv[1]), Path(sys.argv[2])
     plots.mkdir(parents=True, exist_ok=True)
     tuning(run, plots / "tuning.png")
     phase_noise(run, plots / "phase_noise.png")
     calibration(run, plots / "calibration.png")
+    quadrature(run, plots / "quadrature.png")
 
 
 if __name__ == "__main__":

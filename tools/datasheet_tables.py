@@ -347,11 +347,77 @@ def model_table(models):
     return rst_table((40, 20, 20, 20), ["Model figure (model bench)", *CORNERS], body)
 
 
+VDD = {"tt": 1.2, "slow": 1.14, "fast": 1.26}
+
+
+def one_folder(bench, pattern):
+    """The one run folder of a bench that matches pattern, as tt_quad_1 for a row at quad = 1."""
+    found = sorted(path for path in bench.glob(pattern) if path.is_dir())
+    if len(found) != 1:
+        raise Missing(f"{bench}: {len(found)} runs match {pattern}, not one")
+    return found[0]
+
+
 def currents_table(run):
-    disabled = {corner: figures(Path(run) / "spec" / "powerup" / corner) for corner in CORNERS}
-    body = [["supply current with en low, after power-up (powerup bench)"]
-            + [f"{need(disabled[corner], 'disabled_current_ma', corner):.2f} mA" for corner in CORNERS]]
-    return rst_table((40, 20, 20, 20), ["Supply (transistors)", *CORNERS], body)
+    spec = Path(run) / "spec"
+    disabled = {corner: figures(spec / "powerup" / corner) for corner in CORNERS}
+    plain = {corner: figures(spec / "calibrate" / corner) for corner in CORNERS}
+    quad = figures(one_folder(spec / "calibrate", "tt_quad_*"))
+
+    def current(found, name, corner):
+        return f"{need(found, name, corner) / VDD[corner]:.2f} mA"
+
+    body = [["low", "either", "standby: bias, LO drivers' self-biased inverters (powerup bench)"]
+            + [f"{need(disabled[corner], 'disabled_current_ma', corner):.2f} mA" for corner in CORNERS],
+            ["high", "low", "calibrating (calibrate bench, from the first trial to done)"]
+            + [current(plain[corner], "cal_power_mw", corner) for corner in CORNERS],
+            ["high", "low", "running at 2.14 GHz after done, lo_p and lo_n (calibrate bench)"]
+            + [current(plain[corner], "power_mw", corner) for corner in CORNERS],
+            ["high", "high", "calibrating, quadrature outputs and lo_p (calibrate bench in quad mode)",
+             current(quad, "cal_power_mw", "tt"), "", ""],
+            ["high", "high", "running at 2.14 GHz after done, quadrature outputs, lo_p and lo_n parked (the same run)",
+             current(quad, "power_mw", "tt"), "", ""]]
+    return rst_table((8, 8, 48, 12, 12, 12), ["en", "quad", "State (transistors)", *CORNERS], body)
+
+
+def quadrature_table(run):
+    spec = Path(run) / "spec"
+    bench = {corner: figures(spec / "quad" / corner) for corner in CORNERS}
+    ranges = {corner: figures(spec / "quad_range" / corner) for corner in CORNERS}
+    models = model_figures(run)
+    seeds = sorted(path for path in (spec / "quad").glob("tt_sample_*") if path.is_dir())
+    if not seeds:
+        raise Missing(f"{spec / 'quad'}: no mismatch samples")
+    quad = figures(one_folder(spec / "calibrate", "tt_quad_*"))
+
+    def error(found, where):
+        return f"{need(found, 'q_after_i_deg', where) - 90:+.3f} deg"
+
+    body = [["quadrature error, Q after I less 90 degrees (quad)"] + [error(bench[corner], corner) for corner in CORNERS],
+            [f"the same under mismatch, {len(seeds)} fixed seeds (quad)",
+             ", ".join(error(figures(seed), seed) for seed in seeds), "", ""],
+            ["duty cycle of the four outputs (quad)"]
+            + [f"{need(bench[corner], 'duty_min_pct', corner):.2f} to {need(bench[corner], 'duty_max_pct', corner):.2f} %"
+               for corner in CORNERS],
+            ["least swing into the mixer load (quad)"] + [f"{need(bench[corner], 'swing_min_v', corner):.3f} V" for corner in CORNERS],
+            ["block's vdd current, quad high (quad)"] + [f"{need(bench[corner], 'current_ma', corner):.2f} mA" for corner in CORNERS],
+            ["block's vdd current, quad low (quad)"]
+            + [f"{need(bench[corner], 'stopped_current_ua', corner):.2f} uA" for corner in CORNERS],
+            ["input capacitance a side, quad high and low (quad)"]
+            + [f"{need(bench[corner], 'input_running_ff', corner):.1f}, {need(bench[corner], 'input_stopped_ff', corner):.1f} fF"
+               for corner in CORNERS],
+            ["tank's step when quad rises (quad)"] + [f"{need(bench[corner], 'step_mhz', corner):+.2f} MHz" for corner in CORNERS],
+            ["largest step over the bands and vtunes (model)"]
+            + [f"{need(models[corner], 'quad_step_mhz', corner):.2f} MHz" for corner in CORNERS],
+            ["divides with I leading Q at 1.8 to 2.5 GHz (quad_range)"]
+            + ["yes" if need(ranges[corner], "divides", corner) == 1 else "no" for corner in CORNERS],
+            ["model's search in quad mode: band, spares (model)"]
+            + [f"{need(models[corner], 'quad_model_band', corner):.0f}: {need(models[corner], 'quad_spare_low_mhz', corner):.1f}, "
+               f"{need(models[corner], 'quad_spare_high_mhz', corner):.1f} MHz" for corner in CORNERS],
+            ["calibration in quad mode: band, spares (calibrate, transistors with the logic)",
+             f"{need(quad, 'band', 'tt'):.0f}: {need(quad, 'spare_low_mhz', 'tt'):.1f}, {need(quad, 'spare_high_mhz', 'tt'):.1f} MHz",
+             "", ""]]
+    return rst_table((40, 20, 20, 20), ["Quadrature outputs", *CORNERS], body)
 
 
 def write_rst(path, run_name, lines):
@@ -379,6 +445,7 @@ def main():
         write_rst(ROOT / "doc/results.rst", run_name, results_rst(rows))
         write_rst(ROOT / "doc/tables/calibration.rst", run_name, calibration_table(hyalo_run))
         write_rst(ROOT / "doc/tables/currents.rst", run_name, currents_table(hyalo_run))
+        write_rst(ROOT / "doc/tables/quadrature.rst", run_name, quadrature_table(hyalo_run))
         write_rst(ROOT / "doc/tables/layout.rst", run_name, layout_table(core_run, run_name))
         models = model_figures(hyalo_run)
         write_rst(ROOT / "doc/tables/phase_noise.rst", run_name, phase_noise_table(models))

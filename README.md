@@ -1,6 +1,6 @@
 # HYALO
 
-HYALO is a self-calibrating LC VCO for the WCDMA receive LO (2.11 to 2.17 GHz) on IHP SG13G2 at 1.2 V. A complementary cross-coupled sg13_lv pair drives a lumped tank coil, tuned by an accumulation-mode varactor pair on vtune and a 3-bit binary cap_cmim bank. The NMOS tail carries a coil in its source, tuned with the source node's capacitance near twice the carrier, so the tail's channel noise is blocked where it would become phase noise without using headroom. A CML buffer and self-biased inverters drive the LO outputs. At enable, the band-select logic holds vtune at vcal, counts the VCO divided by 4 in windows of eight reference cycles, and searches the bank until the target word is bracketed.
+HYALO is a self-calibrating LC VCO for the WCDMA receive LO (2.11 to 2.17 GHz) on IHP SG13G2 at 1.2 V. A complementary cross-coupled sg13_lv pair drives a lumped tank coil, tuned by an accumulation-mode varactor pair on vtune and a 3-bit binary cap_cmim bank. The NMOS tail carries a coil in its source, tuned with the source node's capacitance near twice the carrier, so the tail's channel noise is blocked where it would become phase noise without using headroom. A CML buffer and self-biased inverters drive the LO outputs. In quad mode a CML divide-by-2 on the tank gives quadrature outputs at half the carrier. At enable, the band-select logic holds vtune at vcal, counts the VCO divided by 4 in windows of eight reference cycles, and searches the bank until the target word is bracketed.
 
 ```
               vdd
@@ -15,8 +15,12 @@ HYALO is a self-calibrating LC VCO for the WCDMA receive LO (2.11 to 2.17 GHz) o
                |                                                    ^ vvar: filter from vdd, bypassed while done is low
                |                                       tank --C--> CML buffer --C--> self-biased
          tail nmos <-- filter (bypassed while done is low) <-- mirror <-- iref      inverters --> lo_p, lo_n
+               |                                                                 (parked after done in quad mode)
+               |                                       tank --C--> CML buffer --> CML /2 --> converters
+               |                                       (quad and en)           master: I    and drivers --> lo_i_p, lo_i_n
+               |                                                               slave:  Q               --> lo_q_p, lo_q_n
                |                                                                        |
-         degeneration coil (with the source node, near twice the carrier)          TSPC /4 (div_en)
+         degeneration coil (with the source node, near twice the carrier)          TSPC /4 (div_en), from lo_p
                |            band[2:0], hold, div_en, done     +----------------+        |
               vss   <-----------------------------------------| band_select.sv |<-------+
                                                               |                |<-- ref_clk
@@ -29,6 +33,8 @@ The bias network has two modes, set by done. In calibrate mode (done low, which 
 
 vvar is vdd at DC, which keeps the varactors out of inversion at the top of vtune. Above its filter's corner it carries about a quarter of vdd's variation, set by the varactors' coupling capacitors to the tank, whose common mode follows vdd, against the filter's capacitor. That share cancels most of the frequency's pushing through the tank's common mode, so the pushing by vdd at 1 MHz stays within the project's row supply_pushing at every corner, in every band that the search can choose. The same capacitors carry a few percent of a step of vtune onto vvar, which then returns to vdd through the filter's resistor over tens of microseconds, so above a few kilohertz the tuning gain is that much lower than at DC. A PLL whose bandwidth lies well above the filter's corner tracks this as a slow disturbance. The datasheet's Supply section gives the figures.
 
+Quad mode is an addition beyond the specification, whose rows all hold with quad low. With quad high a second CML buffer on the tank clocks a master-slave divide-by-2, whose outputs pass CML-to-CMOS converters and static drivers into the same mixer load as lo_p. With the VCO at 2.11 to 2.17 GHz, I and Q lie at 1055 to 1085 MHz. A quadrature LO at the receive band itself needs a VCO at twice the carrier, which the specification does not have, and this divider is the block that such a plan would reuse. The divider's input buffer loads the tank in both modes and only its bias switches, so the bands move by a small, constant step with quad, and the calibration, which runs in the mode set at enable, takes it up. Once done rises in quad mode, lo_p and lo_n park low, since only the divide-by-4 uses them then, and the whole IP stays within the specification's power.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -40,7 +46,9 @@ vvar is vdd at DC, which keeps the varactors out of inversion at the top of vtun
 | vcal | input | 0.6 V reference, tied to vtune during calibration; the benches drive it through 20 ohm bypassed by 1 nF |
 | ref_clk | input | 26 MHz reference clock |
 | target[7:0] | input | target count word, 165 for 2.14 GHz |
+| quad | input | quadrature mode. High: the quadrature divider runs while en is high, and lo_p and lo_n park low once done rises. Low: the divider draws no current and its outputs rest low. It may change only while en is low, and calibration runs in the mode set at enable |
 | lo_p, lo_n | output | rail-to-rail LO at the carrier |
+| lo_i_p, lo_i_n, lo_q_p, lo_q_n | output | rail-to-rail quadrature LO at half the carrier, I leading Q by 90 degrees, each loaded like lo_p |
 | done | output | calibration finished |
 | band[2:0] | output | chosen band |
 
