@@ -41,7 +41,7 @@ spump pump_src vtune pump_on 0 pump
 vpump_on pump_on 0 pwl 0 1 2.099u 1 2.1u 0 3.544u 0 3.545u 1
 .model pump sw vt=0.5 vh=0.1 ron=50 roff=1e12
 
-xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done 0 lo_i_p lo_i_n lo_q_p lo_q_n hyalo
+xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done hyalo_quad_low
 xlogic vdd 0 ref_clk en div_out t0 t1 t2 t3 t4 t5 t6 t7 band0 band1 band2 hold div_en done band_select_logic
 xload lo_p lo_n 0 lo_load
 xnoise xdut.tank_p xdut.tank_n tank_noise delay=2.102u

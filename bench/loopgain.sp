@@ -27,7 +27,7 @@ vdiv_en div_en 0 0
 vdone done 0 {vdd}
 xdiv_load div_cell div_out vdd 0 sg13g2_buf_1
 
-xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done 0 lo_i_p lo_i_n lo_q_p lo_q_n hyalo
+xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done hyalo_quad_low
 xload lo_p lo_n 0 lo_load
 
 * differential test current into the tank

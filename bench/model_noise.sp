@@ -18,7 +18,7 @@ vband0 band0_s 0 {bit0 * vdd}
 vband1 band1_s 0 {bit1 * vdd}
 vband2 band2_s 0 {bit2 * vdd}
 
-xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done 0 lo_i_p lo_i_n lo_q_p lo_q_n hyalo
+xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done hyalo_quad_low
 
 * lone kit devices of the core's sizes, set to the core's voltages below; their currents are
 * held to the tail current, so that a size that no longer matches fails

@@ -20,7 +20,8 @@ vdrive_p tank_p common_mode dc 0 sin(0 {swing / 2} {f} 0 0 90)
 vdrive_n tank_n common_mode dc 0 sin(0 {-swing / 2} {f} 0 0 90)
 vcommon common_mode 0 0.6
 
-xdut vdd 0 tank_p tank_n iref run lo_i_p lo_i_n lo_q_p lo_q_n quad_div
+xinput vdd 0 tank_p tank_n iref run run_n tail_gate clock_p clock_n quad_input
+xdut vdd 0 run run_n tail_gate clock_p clock_n lo_i_p lo_i_n lo_q_p lo_q_n quad_div
 xload_i lo_i_p lo_i_n 0 lo_load
 xload_q lo_q_p lo_q_n 0 lo_load
 xkick xdut.i_p quad_kick

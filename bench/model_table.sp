@@ -20,7 +20,7 @@ vb0 band0_s 0 pulse 0 {vdd} {first_switch} 100p 100p {band_step - 100p} {2 * ban
 vb1 band1_s 0 pulse 0 {vdd} {first_switch + band_step} 100p 100p {2 * band_step - 100p} {4 * band_step}
 vb2 band2_s 0 pulse 0 {vdd} {first_switch + 3 * band_step} 100p 100p {4 * band_step - 100p} {8 * band_step}
 
-xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done 0 lo_i_p lo_i_n lo_q_p lo_q_n hyalo
+xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done hyalo_quad_low
 xnoise xdut.tank_p xdut.tank_n tank_noise delay=1n
 
 .control

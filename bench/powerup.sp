@@ -17,7 +17,7 @@ vtune_src vtune 0 0.6
 vcal vcal 0 0.6
 xdiv_load div_cell div_out vdd 0 sg13g2_buf_1
 
-xdut vdd 0 en iref vtune vcal lo_p lo_n band band band hold div_en div_out done 0 lo_i_p lo_i_n lo_q_p lo_q_n hyalo
+xdut vdd 0 en iref vtune vcal lo_p lo_n band band band hold div_en div_out done hyalo_quad_low
 xload lo_p lo_n 0 lo_load
 
 .control

@@ -26,7 +26,8 @@ vquad quad_cmd 0 pwl 0 {vdd} 20n {vdd} 20.1n 0
 ven en 0 {vdd}
 xrun run quad_cmd en vdd 0 sg13g2_and2_1
 
-xdut vdd_quad 0 tank_p tank_n iref run lo_i_p lo_i_n lo_q_p lo_q_n quad_div
+xinput vdd_quad 0 tank_p tank_n iref run run_n tail_gate clock_p clock_n quad_input
+xdut vdd_quad 0 run run_n tail_gate clock_p clock_n lo_i_p lo_i_n lo_q_p lo_q_n quad_div
 xload_i lo_i_p lo_i_n 0 lo_load
 xload_q lo_q_p lo_q_n 0 lo_load
 

@@ -18,7 +18,8 @@ xref iref iref 0 0 sg13_lv_nmos w=5u l=0.3u
 ven en 0 {vdd}
 xrun run en en vdd 0 sg13g2_and2_1
 
-xdut vdd 0 tank_p tank_n iref run lo_i_p lo_i_n lo_q_p lo_q_n quad_div
+xinput vdd 0 tank_p tank_n iref run run_n tail_gate clock_p clock_n quad_input
+xdut vdd 0 run run_n tail_gate clock_p clock_n lo_i_p lo_i_n lo_q_p lo_q_n quad_div
 xload_i lo_i_p lo_i_n 0 lo_load
 xload_q lo_q_p lo_q_n 0 lo_load
 

@@ -39,7 +39,7 @@ spump pump_src vtune pump_on 0 pump
 vpump_on pump_on 0 pwl 0 1 {t_en - 1n} 1 {t_en} 0
 .model pump sw vt=0.5 vh=0.1 ron=50 roff=1e12
 
-xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done 0 lo_i_p lo_i_n lo_q_p lo_q_n hyalo
+xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done hyalo_quad_low
 xload lo_p lo_n 0 lo_load
 xnoise xdut.tank_p xdut.tank_n tank_noise delay=10n
 

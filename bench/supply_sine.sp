@@ -15,7 +15,7 @@ vband0 band0_s 0 {bit0 * vdd}
 vband1 band1_s 0 {bit1 * vdd}
 vband2 band2_s 0 {bit2 * vdd}
 
-xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done 0 lo_i_p lo_i_n lo_q_p lo_q_n hyalo
+xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done hyalo_quad_low
 xnoise xdut.tank_p xdut.tank_n tank_noise delay=1n
 
 .control

@@ -10,7 +10,7 @@ vband0 band0_s 0 {bit0 * vdd}
 vband1 band1_s 0 {bit1 * vdd}
 vband2 band2_s 0 {bit2 * vdd}
 
-xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done 0 lo_i_p lo_i_n lo_q_p lo_q_n hyalo
+xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done hyalo_quad_low
 
 .control
 ac lin 1 1e6 1e6

@@ -1,8 +1,8 @@
-* analog top level without its tank coil, which circuit/hyalo.sp adds across tank_p and tank_n;
-* the model drives the tank nodes of this one directly
+* analog top level without its tank coil and the quadrature divider behind its clock buffer, which
+* circuit/hyalo.sp adds; the model drives the tank nodes of this one directly
 
-.subckt hyalo_open vdd vss en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done quad lo_i_p lo_i_n
-+ lo_q_p lo_q_n tank_p tank_n
+.subckt hyalo_open vdd vss en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done quad run run_n
++ quad_tail clock_p clock_n tank_p tank_n
 
 * bank drive, true from the logic's cell outputs and complement here
 * inv_1 per bit, each drives two rppd pull resistors per unit
@@ -25,5 +25,5 @@ xbuf vdd vss tank_p tank_n buf_p buf_n iref en en_n buffer
 xlo vdd vss buf_p buf_n lo_p lo_n park lo_driver
 xdiv vdd vss lo_p div_en div_out div4
 xhold vdd vss vcal vtune hold hold
-xquad vdd vss tank_p tank_n iref run lo_i_p lo_i_n lo_q_p lo_q_n quad_div
+xquad_input vdd vss tank_p tank_n iref run run_n quad_tail clock_p clock_n quad_input
 .ends hyalo_open

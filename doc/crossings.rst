@@ -132,9 +132,13 @@ Quadrature divider
 ------------------
 
 The quad and quad_range benches ran once at the four crossings (``make crossings``) on the
-tree of TREE, which adds the quadrature divider and the LO drivers' park device. The lostab
+tree of b0e3b98, which adds the quadrature divider and the LO drivers' park device. The lostab
 and blocks benches ran again there, since the park device sits on each LO driver's gate.
-Every figure meets the limit of its row in the sign-off configuration.
+Every figure meets the limit of its row in the sign-off configuration. The divider's input
+stays on the tank with quad low (16 to 18 fF a side), which lowers every band by about 4 to
+5 MHz, so the frequencies of the first table, from the tree before it, read that much high
+now; the closest, the highest frequency at slow transistors with fast passives, keeps about
+20 MHz above its limit. These benches were not run again at the crossings.
 
 .. list-table::
    :header-rows: 1

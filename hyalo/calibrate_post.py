@@ -1,4 +1,9 @@
-"""Figures of the calibrate bench: function, spare, calibration time and power."""
+"""Figures of the calibrate benches: function, spare, calibration time and power.
+
+usage: python3 -m hyalo.calibrate_post [quad]
+With quad, the record is the calibrate_quad bench's: the VCO's frequency is read from lo_i_p at
+half of it, the quadrature outputs must run in order, and lo_p must rest parked after done.
+"""
 import math
 import os
 import re
@@ -15,10 +20,10 @@ from hyalo.quadrature import quadrature
 HOLD_END = 1.44e-6
 LOW_WINDOW = (1.48e-6, 1.508e-6)
 HIGH_WINDOW = (1.55e-6, 1.578e-6)
+COLUMNS = ["v(lo_p)", "v(done)", "v(en)", "v(vtune)", "v(band0)", "v(band1)", "v(band2)", "i(vdd)", "v(xlogic.div_clk_cell)"]
 QUAD_OUTPUTS = ("lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n")
-COLUMNS = (["v(lo_p)", "v(done)", "v(en)", "v(vtune)", "v(band0)", "v(band1)", "v(band2)", "i(vdd)", "v(xlogic.div_clk_cell)"]
-           + [f"v({name})" for name in QUAD_OUTPUTS])
-# a parked or stopped output rests below this fraction of vdd
+QUAD_COLUMNS = COLUMNS + [f"v({name})" for name in QUAD_OUTPUTS]
+# a parked output rests below this fraction of vdd
 PARKED = 0.05
 DIVIDED = "v(xlogic.div_clk_cell)"
 
@@ -123,21 +128,16 @@ def tuned_frequency(data, window, tune, quad):
     return carrier_mhz(data, window, quad)
 
 
-def quad_mode():
-    """The deck's quad parameter, 0 or 1, as signoff sets it."""
-    text = os.environ.get("SIGNOFF_QUAD", "0")
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_QUAD is {text!r}, not a number") from None
-    if value not in (0.0, 1.0):
-        raise MeasurementError(f"SIGNOFF_QUAD is {text}, neither 0 nor 1")
-    return value == 1.0
+def quad_mode(arguments):
+    if arguments not in ([], ["quad"]):
+        raise MeasurementError(f"arguments {arguments}: none, or quad alone")
+    return arguments == ["quad"]
 
 
-def main():
+def main(arguments=()):
+    quad = quad_mode(list(arguments))
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = read_wrdata(folder / "calibrate.txt", COLUMNS)
+    data = read_wrdata(folder / "calibrate.txt", QUAD_COLUMNS if quad else COLUMNS)
     pulse = reference_pulse(folder / "run.sp")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     data["vdd"] = vdd
@@ -161,7 +161,6 @@ def main():
     print(f"band {band} chosen")
     print_figure("band", band)
 
-    quad = quad_mode()
     window = (done + 20e-9, hold_end)
     inside = (time >= window[0]) & (time <= window[1])
     calibrated = carrier_mhz(data, window, quad)
@@ -184,10 +183,9 @@ def main():
     print_figure("spare_low_mhz", CARRIER_MHZ - low)
     print_figure("spare_high_mhz", high - CARRIER_MHZ)
 
-    # the quadrature outputs run in quad mode and rest low otherwise; lo_p parks after done in quad mode
-    outputs = {name: data[f"v({name})"] for name in QUAD_OUTPUTS}
-    resting = max(float(outputs[name][inside].max()) for name in QUAD_OUTPUTS)
+    # in quad mode the quadrature outputs run and lo_p rests parked after done
     if quad:
+        outputs = {name: data[f"v({name})"] for name in QUAD_OUTPUTS}
         found = quadrature(time, outputs, vdd, *window)
         print(f"quadrature outputs: q after i {found['q_after_i']:.2f} degrees, duty "
               + ", ".join(f"{name} {value:.2f} %" for name, value in found["duty"].items()))
@@ -195,14 +193,13 @@ def main():
         print_figure("quad_in_order", int(found["in_order"]))
         driving = min(found["swing"].values()) > 0.9 * vdd and found["in_order"] and lo.max() < PARKED * vdd
     else:
-        print_figure("quad_resting_v", resting)
-        driving = lo.max() - lo.min() > 0.9 * vdd and resting < PARKED * vdd
+        driving = lo.max() - lo.min() > 0.9 * vdd
     working = low < CARRIER_MHZ < high and driving
     print_figure("lo_ok", int(working))
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasurementError as error:
         sys.exit(f"calibrate: {error}")

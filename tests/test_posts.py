@@ -50,10 +50,10 @@ def figures(text):
     return found
 
 
-def run(module, folder, monkeypatch, capsys):
+def run(module, folder, monkeypatch, capsys, arguments=None):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    module.main()
+    module.main(*([] if arguments is None else [arguments]))
     output = capsys.readouterr().out
     return output, figures(output)
 
@@ -423,8 +423,9 @@ def write_calibrate(folder, low, high, calibrated=2141.5, done=True, delay=0.0, 
         columns[f"v(band{bit})"] = VDD * ((band >> bit) & 1)
     columns["i(vdd)"] = ramp(time, DONE_RISE + 10e-9, 100e-12, -3.5e-3, -3.0e-3)
     columns["v(xlogic.div_clk_cell)"] = np.interp(time, div_corners, div_levels)
-    for name, (corners, levels) in quad_waves.items():
-        columns[f"v({name})"] = np.interp(time, corners, levels)
+    if quad or not parked:
+        for name, (corners, levels) in quad_waves.items():
+            columns[f"v({name})"] = np.interp(time, corners, levels)
     write_wrdata(folder / "calibrate.txt", time + delay, columns)
     (folder / "run.sp").write_text("calibrate\n"
                                    f"vref ref_src 0 pulse 0 {{vdd}} {reference_delay * 1e9:.6f}n 100p 100p 19.13n 38.46n\n"
@@ -444,14 +445,12 @@ def test_calibrate_figures(tmp_path, monkeypatch, capsys):
     assert found["f_high_mhz"] == pytest.approx(2226.5, abs=0.01)
     assert found["spare_low_mhz"] == pytest.approx(72.0, abs=0.01)
     assert found["spare_high_mhz"] == pytest.approx(86.5, abs=0.01)
-    assert found["quad_resting_v"] == 0
     assert found["cal_power_mw"] == pytest.approx(4.2, rel=1e-3)
     assert found["lo_ok"] == 1
 
 
 def test_calibrate_quad_mode(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_QUAD", "1")
-    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5, quad=True), monkeypatch, capsys)
+    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5, quad=True), monkeypatch, capsys, ["quad"])
     assert found["f_cal_mhz"] == pytest.approx(2141.5, abs=0.01)
     assert found["f_low_mhz"] == pytest.approx(2068.0, abs=0.01)
     assert found["f_high_mhz"] == pytest.approx(2226.5, abs=0.01)
@@ -463,22 +462,21 @@ def test_calibrate_quad_mode(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("case", [{"q_leads": True}, {"parked": False}])
 def test_calibrate_quad_mode_fails(tmp_path, monkeypatch, capsys, case):
-    monkeypatch.setenv("SIGNOFF_QUAD", "1")
-    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5, quad=True, **case), monkeypatch, capsys)
+    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5, quad=True, **case), monkeypatch, capsys,
+                   ["quad"])
     assert found["lo_ok"] == 0
 
 
-def test_calibrate_quad_outputs_must_rest(tmp_path, monkeypatch, capsys):
-    _, found = run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5, parked=False), monkeypatch, capsys)
-    assert found["quad_resting_v"] == pytest.approx(VDD, abs=1e-6)
-    assert found["lo_ok"] == 0
-
-
-@pytest.mark.parametrize("text", ["2", "high"])
-def test_calibrate_quad_parameter_garbled(tmp_path, monkeypatch, capsys, text):
-    monkeypatch.setenv("SIGNOFF_QUAD", text)
+def test_calibrate_quad_record_in_the_plain_mode_fails(tmp_path, monkeypatch, capsys):
+    # the quad bench's record has four more columns than the plain post reads
     with pytest.raises(calibrate_post.MeasurementError):
-        run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5), monkeypatch, capsys)
+        run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5, quad=True), monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("arguments", [["2"], ["quad", "quad"]])
+def test_calibrate_arguments_garbled(tmp_path, monkeypatch, capsys, arguments):
+    with pytest.raises(calibrate_post.MeasurementError):
+        run(calibrate_post, write_calibrate(tmp_path, 2068.0, 2226.5), monkeypatch, capsys, arguments)
 
 
 # the same record 2.09 us later, as after a power-up wait, with the reference moved along and left in place
