@@ -112,7 +112,7 @@ record: extracted
 	exit $$status
 
 # shortest benches at the crossings of the ranges, outside CI
-CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank settle quad quad_range model
+CROSSING_BENCHES := op startup tailnoise lostab holdsettle blocks loopgain tank settle quad_low_top quad quad_range calibrate_quad model
 crossings: logic layout extracted
 	for bench in $(CROSSING_BENCHES); do signoff sim tools/crossings.toml $$bench || exit 1; done
 

@@ -16,7 +16,9 @@ vband0 band0_s 0 0
 vband1 band1_s 0 0
 vband2 band2_s 0 0
 
-xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done 0 run run_n quad_tail clock_p clock_n tank_p tank_n hyalo_open
+xdut vdd 0 en iref vtune vcal lo_p lo_n band0 band1 band2 hold div_en div_out done 0 tank_p tank_n hyalo_open
+* the quadrature divider's stopped clock buffer, as in the top that the benches simulate
+xquad_input vdd 0 tank_p tank_n quad_input_stopped
 
 * drive with its common mode free: the fundamental, as a cosine, in series with the third harmonic
 vdrive_p tank_p third_p dc 0 sin(0 {swing / 2} {f} 0 0 90)

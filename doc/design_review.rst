@@ -477,10 +477,11 @@ repaired in the block as built.
      - The quad and quad_range benches take 4 ps steps and run the block alone (about 10
        and 19 CPU s a run), and the model takes the divider's load from a run of the block
        alone. The calibrate run in quad mode stays at 5 ps steps: at 10 ps it saved 15 % of
-       its time but read every frequency 0.3 % low. It costs about as much as a calibrate
-       run in the specification's mode, so the new runs add more than the 10 CPU minutes
-       planned (``signoff/pending``).
-     - the README's run-time table
+       its time but read every frequency 0.3 % low. Built, the stopped divider doubled the
+       time of every run of the top, which the review had not counted (``doc/notes.rst``),
+       so the specification's benches simulate the top with quad tied low, which keeps the
+       divider's clock buffer on the tank and leaves out the stopped divider behind it.
+     - the README's run-time table; rows ``quad_low_top_step`` and ``quad_low_top_current``
    * - R48
      - A block that just meets 2.5 mA leaves the whole IP at 3.42 - 0.8 + 2.5 = 5.12 mA,
        6.14 mW, over the power row.

@@ -471,3 +471,22 @@ Calibrate run in quad mode
 The calibrate bench in quad mode at tt took 1074 CPU s at 5 ps steps on a loaded machine.
 At 10 ps it took 912 s, but every frequency read 5 to 7 MHz lower (0.3 %) and each trial
 counted one less, so the run keeps 5 ps steps.
+
+The stopped divider in every run of the top
+-------------------------------------------
+
+With the divider in the top, the first CI run of the quadrature mode took 1073 to 1113 CPU s
+for each calibrate run in the specification's mode, against 560 to 580 s before, and 790 to
+820 s for each corner of the tank bench, against 410 to 460 s. ngspice evaluates every
+device at every time step whether it conducts or not, and the divider's 85 MOS devices and
+18 resistors outnumber those of the rest of the top. Over 150 ns of the calibrate bench at
+tt the matrix load took 156.6 s with the stopped divider and 67.8 s without it, at the same
+87,700 iterations and 30,242 time points. That CI run was stopped before its end.
+
+The divider was split into its clock buffer (``circuit/quad_input.sp``), which loads the tank
+in both modes and stays in the analog top without its coil, and the divider behind it
+(``circuit/quad_div.sp``), which ``circuit/hyalo.sp`` adds. The specification's benches
+simulate ``hyalo_quad_low``, the top with quad tied to vss and without the stopped divider.
+The quad_low_top bench holds the two tops together at every corner: at tt their capacitance
+across the tank differs by 36 aF (0.02 MHz) and their supply current by 0.007 uA. The
+calibrate_quad bench and the quad benches run the whole divider.

@@ -350,19 +350,11 @@ def model_table(models):
 VDD = {"tt": 1.2, "slow": 1.14, "fast": 1.26}
 
 
-def one_folder(bench, pattern):
-    """The one run folder of a bench that matches pattern, as tt_quad_1 for a row at quad = 1."""
-    found = sorted(path for path in bench.glob(pattern) if path.is_dir())
-    if len(found) != 1:
-        raise Missing(f"{bench}: {len(found)} runs match {pattern}, not one")
-    return found[0]
-
-
 def currents_table(run):
     spec = Path(run) / "spec"
     disabled = {corner: figures(spec / "powerup" / corner) for corner in CORNERS}
     plain = {corner: figures(spec / "calibrate" / corner) for corner in CORNERS}
-    quad = figures(one_folder(spec / "calibrate", "tt_quad_*"))
+    quad = figures(spec / "calibrate_quad" / "tt")
 
     def current(found, name, corner):
         return f"{need(found, name, corner) / VDD[corner]:.2f} mA"
@@ -373,7 +365,7 @@ def currents_table(run):
             + [current(plain[corner], "cal_power_mw", corner) for corner in CORNERS],
             ["high", "low", "running at 2.14 GHz after done, lo_p and lo_n (calibrate bench)"]
             + [current(plain[corner], "power_mw", corner) for corner in CORNERS],
-            ["high", "high", "calibrating, quadrature outputs and lo_p (calibrate bench in quad mode)",
+            ["high", "high", "calibrating, quadrature outputs and lo_p (calibrate_quad bench)",
              current(quad, "cal_power_mw", "tt"), "", ""],
             ["high", "high", "running at 2.14 GHz after done, quadrature outputs, lo_p and lo_n parked (the same run)",
              current(quad, "power_mw", "tt"), "", ""]]
@@ -388,7 +380,8 @@ def quadrature_table(run):
     seeds = sorted(path for path in (spec / "quad").glob("tt_sample_*") if path.is_dir())
     if not seeds:
         raise Missing(f"{spec / 'quad'}: no mismatch samples")
-    quad = figures(one_folder(spec / "calibrate", "tt_quad_*"))
+    quad = figures(spec / "calibrate_quad" / "tt")
+    lean = {corner: figures(spec / "quad_low_top" / corner) for corner in CORNERS}
 
     def error(found, where):
         return f"{need(found, 'q_after_i_deg', where) - 90:+.3f} deg"
@@ -414,7 +407,10 @@ def quadrature_table(run):
             ["model's search in quad mode: band, spares (model)"]
             + [f"{need(models[corner], 'quad_model_band', corner):.0f}: {need(models[corner], 'quad_spare_low_mhz', corner):.1f}, "
                f"{need(models[corner], 'quad_spare_high_mhz', corner):.1f} MHz" for corner in CORNERS],
-            ["calibration in quad mode: band, spares (calibrate, transistors with the logic)",
+            ["top with quad tied low against the whole top: tank, supply current (quad_low_top)"]
+            + [f"{need(lean[corner], 'step_mhz', corner):+.3f} MHz, {need(lean[corner], 'current_difference_ua', corner):.3f} uA"
+               for corner in CORNERS],
+            ["calibration in quad mode: band, spares (calibrate_quad, transistors with the logic)",
              f"{need(quad, 'band', 'tt'):.0f}: {need(quad, 'spare_low_mhz', 'tt'):.1f}, {need(quad, 'spare_high_mhz', 'tt'):.1f} MHz",
              "", ""]]
     return rst_table((40, 20, 20, 20), ["Quadrature outputs", *CORNERS], body)
