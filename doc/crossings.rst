@@ -132,9 +132,12 @@ Quadrature divider
 ------------------
 
 The quad and quad_range benches ran once at the four crossings (``make crossings``) on the
-tree of b0e3b98, which adds the quadrature divider and the LO drivers' park device. The lostab
-and blocks benches ran again there, since the park device sits on each LO driver's gate.
-Every figure meets the limit of its row in the sign-off configuration. The divider's input
+tree of b0e3b98, which adds the quadrature divider and the LO drivers' park device, and the
+quad_low_top and calibrate_quad benches on the tree of 4340c7b, whose divider is the same. The
+lostab and blocks benches ran again there, since the park device sits on each LO driver's gate.
+Every figure meets the limit of its row in the sign-off configuration, except the power in
+quad mode at ff, 1.26 V, 85 C with slow passives (6.80 mW), whose row, like the
+specification's power, holds at the typical corner alone. The divider's input
 stays on the tank with quad low (16 to 18 fF a side), which lowers every band by about 4 to
 5 MHz, so the frequencies of the first table, from the tree before it, read that much high
 now; the closest, the highest frequency at slow transistors with fast passives, keeps about
@@ -183,6 +186,26 @@ now; the closest, the highest frequency at slow transistors with fast passives, 
      - yes
      - yes
      - yes
+   * - top with quad tied low against the whole top: tank (MHz), supply current (uA)
+     - 0.039, 0.23
+     - 0.057, 0.001
+     - 0.035, 0.000
+     - 0.062, 0.26
+   * - calibrates in quad mode, chosen band (calibrate_quad)
+     - yes, 4
+     - yes, 1
+     - yes, 5
+     - yes, 1
+   * - spares below and above 2.14 GHz in quad mode (MHz)
+     - 77.6, 87.5
+     - 82.7, 117.8
+     - 88.5, 59.8
+     - 108.0, 95.7
+   * - power after done in quad mode (mW)
+     - 5.61
+     - 5.79
+     - 4.78
+     - 6.80
    * - LO inverter bias loop phase margin (deg)
      - 82
      - 78

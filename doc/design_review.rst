@@ -479,8 +479,8 @@ repaired in the block as built.
        alone. The calibrate run in quad mode stays at 5 ps steps: at 10 ps it saved 15 % of
        its time but read every frequency 0.3 % low. Built, the stopped divider doubled the
        time of every run of the top, which the review had not counted (``doc/notes.rst``),
-       so the specification's benches simulate the top with quad tied low, which keeps the
-       divider's clock buffer on the tank and leaves out the stopped divider behind it.
+       so the specification's benches simulate the top with quad tied low, in which the
+       divider stands as its clock buffer's input in its stopped state.
      - the README's run-time table; rows ``quad_low_top_step`` and ``quad_low_top_current``
    * - R48
      - A block that just meets 2.5 mA leaves the whole IP at 3.42 - 0.8 + 2.5 = 5.12 mA,
@@ -503,7 +503,7 @@ repaired in the block as built.
      - The benches inject a 2 fC kick into one master output after run rises
        (``bench/quad_kick.sp``), a stand-in for that noise. With mismatch the block starts
        without it.
-     - every quad, quad_range, calibrate (quad mode) and model run
+     - every quad, quad_range, calibrate_quad and model run
    * - R51
      - The latch tail had little headroom at slow: the tail node fell to 0.23 to 0.25 V,
        and a 5x mirror at L 0.3 gave 16 % less current than at 0.51 V.

@@ -484,9 +484,28 @@ tt the matrix load took 156.6 s with the stopped divider and 67.8 s without it, 
 87,700 iterations and 30,242 time points. That CI run was stopped before its end.
 
 The divider was split into its clock buffer (``circuit/quad_input.sp``), which loads the tank
-in both modes and stays in the analog top without its coil, and the divider behind it
-(``circuit/quad_div.sp``), which ``circuit/hyalo.sp`` adds. The specification's benches
-simulate ``hyalo_quad_low``, the top with quad tied to vss and without the stopped divider.
-The quad_low_top bench holds the two tops together at every corner: at tt their capacitance
-across the tank differs by 36 aF (0.02 MHz) and their supply current by 0.007 uA. The
-calibrate_quad bench and the quad benches run the whole divider.
+in both modes, and the divider behind it (``circuit/quad_div.sp``), and the specification's
+benches first simulated a top with the clock buffer alone. The next CI run still took 770 to
+800 CPU s for each calibrate run and 584 to 618 s for each corner of the tank bench: the clock
+buffer's 13 MOS devices and the two standard cells that gate run and park cost about a third of
+the top's time. That run was stopped before its end too.
+
+The specification's benches now simulate ``hyalo_quad_low``, the top with quad tied to vss, in
+which the divider stands as its clock buffer's input in the state that run low holds it
+(``circuit/quad_input_stopped.sp``: the coupling capacitors, the gate resistors to vss and the
+input pair with its drains and source at vdd). The quad_low_top bench holds it to the whole top
+with quad low at every corner: their capacitance across the tank differs by 83 aF at tt and
+65 aF at fast (0.048 and 0.038 MHz) and their supply current by 0.005 and 0.26 uA. The
+calibrate_quad bench and the quad benches run the whole divider, and the model's driven runs
+carry the stopped input as the benches' top does.
+
+Run time with the quadrature mode
+---------------------------------
+
+The ``.ci/run`` of 4340c7b passed (SIGNOFF PASS on both configurations) in 199.3 CPU minutes
+and 38.2 minutes of wall time on 8 cores, with four calibrate_quad runs of the crossings beside
+its last ten minutes. The calibrate_quad run (18.9 CPU minutes) is queued after every run of the
+specification's rows and starts about 15 minutes in, so it sets the wall time. The quad, quad_range
+and quad_low_top benches take 2.1 CPU minutes in all and the model's quad load a few seconds a
+corner, while the divider's stopped input adds about a tenth to every run of the top. The
+overrun stands in ``signoff/pending`` with the attempts made.
