@@ -508,4 +508,6 @@ its last ten minutes. The calibrate_quad run (18.9 CPU minutes) is queued after 
 specification's rows and starts about 15 minutes in, so it sets the wall time. The quad, quad_range
 and quad_low_top benches take 2.1 CPU minutes in all and the model's quad load a few seconds a
 corner, while the divider's stopped input adds about a tenth to every run of the top. The
-overrun stands in ``signoff/pending`` with the attempts made.
+overrun stands in ``signoff/pending`` with the attempts made. The ``.ci/run`` of 01a6e96, alone
+on the machine, passed in 209.0 CPU minutes and 40.3 minutes of wall time, beyond the 200 and
+30 minutes of CI's budget.
